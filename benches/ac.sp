@@ -23,6 +23,10 @@ set wr_vecnames
 ac dec 50 100k 1g
 let zt = mag(v(out))
 wrdata ac_hg.txt zt
+
+* input Miller factor: one less the gain from in to the cascode node
+let miller = mag(1 - v(xdut.xgain.x)/v(in))
+meas ac miller_hg find miller at=15meg
 alterparam highgain=0
 reset
 ac dec 50 100k 1g

@@ -2,6 +2,7 @@ yeltia distortion
 .include $ROOT/spice/yeltia.spice
 .param highgain=1
 .param iamp={25e-6 - 12.5e-6*highgain}
+.csparam supply = {vdd}
 
 vsup vdd 0 {vdd}
 vgain gsrc 0 dc {highgain*vdd}
@@ -19,17 +20,29 @@ cload ol2 0 15p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out)
+save v(out) v(xdut.gn)
 
 * 16 cycles, the last 8 analysed
 tran 0.1n 1.0667u 0 0.1n
 let vout = v(out)
 wrdata thd_hg.txt vout
 
+* headroom at both ends over the analysed cycles
+meas tran gn_peak_hg_v max v(xdut.gn) from=0.5333u to=1.0667u
+meas tran out_min_hg_v min v(out) from=0.5333u to=1.0667u
+let load_vsd_min_hg_v = supply - gn_peak_hg_v
+let sink_vds_min_hg_v = out_min_hg_v
+print load_vsd_min_hg_v sink_vds_min_hg_v
+
 alterparam highgain=0
 reset
 tran 0.1n 1.0667u 0 0.1n
 let vout = v(out)
 wrdata thd_lg.txt vout
+meas tran gn_peak_lg_v max v(xdut.gn) from=0.5333u to=1.0667u
+meas tran out_min_lg_v min v(out) from=0.5333u to=1.0667u
+let load_vsd_min_lg_v = supply - gn_peak_lg_v
+let sink_vds_min_lg_v = out_min_lg_v
+print load_vsd_min_lg_v sink_vds_min_lg_v
 .endc
 .end

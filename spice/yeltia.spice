@@ -1,8 +1,8 @@
 * yeltia top level
 
 .subckt yeltia vdd vss in out fb gain
-xbias vdd vss vbp vbn vcas yeltia_bias
-xgain vdd vss in gn vbp vcas yeltia_gain
+xbias vdd vss vbp vbn vcas vbb yeltia_bias
+xgain vdd vss in gn vbp vcas vbb yeltia_gain
 xbuffer vdd vss gn out vbn yeltia_buffer
 xfeedback vdd vss fb in gain yeltia_feedback
 
@@ -14,6 +14,7 @@ cw_fb fb vss 30f
 cw_vbp vbp vdd 20f
 cw_vbn vbn vss 20f
 cw_vcas vcas vss 20f
+cw_vbb vbb vdd 20f
 
 * estimated buffer p-well to deep n-well junction, 40 by 60 um
 cw_dnw out vdd 0.25p

@@ -11,31 +11,31 @@ C {devices/iopin.sym} 0 -580 0 0 {name=p3 lab=fb}
 C {devices/iopin.sym} 0 -550 0 0 {name=p4 lab=in}
 C {devices/iopin.sym} 0 -520 0 0 {name=p5 lab=gain}
 
-T {input-side unit, 22 segments} 200 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 220 -560 0 0 {name=RI[21:0] W=5.73 L=5.53 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 220 -590 0 1 {name=l1 lab=in,ri[20:0]}
-C {devices/lab_pin.sym} 220 -530 0 1 {name=l2 lab=ri[20:0],mid}
+T {input-side unit, 21 segments} 200 -660 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 220 -560 0 0 {name=RI[20:0] W=5.73 L=5.29 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 220 -590 0 1 {name=l1 lab=in,ri[19:0]}
+C {devices/lab_pin.sym} 220 -530 0 1 {name=l2 lab=ri[19:0],mid}
 C {devices/lab_pin.sym} 200 -560 0 0 {name=l3 lab=vss}
-T {about 390 ohm and 32 um2 a segment, 0.4 percent
-sigma each. One segment more than the output side
-centres the step on its corner spread} 260 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -560 0 0 {name=CI model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -590 0 1 {name=l4 lab=mid}
-C {devices/lab_pin.sym} 520 -530 0 1 {name=l5 lab=in}
-T {21/22 of CO, so both units keep one time
-constant; bottom plate on in} 560 -580 0 0 0.2 0.2 {}
+T {about 365 ohm and 30 um2 a segment, 0.4 percent
+sigma each. 21 against 22 segments centres the step,
+which the node between the units lifts by 0.3 dB} 260 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -560 0 0 {name=CI model=cap_mim_m3_1 W=15.87 L=15.87 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -590 0 1 {name=l4 lab=mid}
+C {devices/lab_pin.sym} 620 -530 0 1 {name=l5 lab=in}
+T {22/21 of CO, so both units keep one time
+constant; bottom plate on in} 660 -600 0 0 0.2 0.2 {}
 
-T {output-side unit, 21 segments} 200 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 220 -320 0 0 {name=RO[20:0] W=5.73 L=5.53 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 220 -350 0 1 {name=l6 lab=mid,ro[19:0]}
-C {devices/lab_pin.sym} 220 -290 0 1 {name=l7 lab=ro[19:0],fb}
+T {output-side unit, 22 segments} 200 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 220 -320 0 0 {name=RO[21:0] W=5.73 L=5.29 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 220 -350 0 1 {name=l6 lab=mid,ro[20:0]}
+C {devices/lab_pin.sym} 220 -290 0 1 {name=l7 lab=ro[20:0],fb}
 C {devices/lab_pin.sym} 200 -320 0 0 {name=l8 lab=vss}
-T {length sets both ranges on their corner spreads} 260 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -320 0 0 {name=CO model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -350 0 1 {name=l9 lab=mid}
-C {devices/lab_pin.sym} 520 -290 0 1 {name=l10 lab=fb}
-T {0.3 pF across the unit sets the feedback
-zero and the damping; bottom plate on fb} 560 -340 0 0 0.2 0.2 {}
+T {length centres both ranges on their corner spreads} 260 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -320 0 0 {name=CO model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -350 0 1 {name=l9 lab=mid}
+C {devices/lab_pin.sym} 620 -290 0 1 {name=l10 lab=fb}
+T {0.48 pF across the unit sets the feedback
+zero near 42 MHz; bottom plate on fb} 660 -360 0 0 0.2 0.2 {}
 
 T {range switch} 200 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MN L=0.15 W=80 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -44,24 +44,24 @@ C {devices/lab_pin.sym} 180 -100 0 0 {name=l12 lab=gainb}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l13 lab=mid}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l14 lab=vss}
 T {W/L of 530 for under 50 ohm at ss_hot. Both
-ends sit near 0.6 V, so the PMOS beside it
-never turns on and the NMOS alone is sized} 260 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=MP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -130 0 1 {name=l15 lab=in}
-C {devices/lab_pin.sym} 480 -100 0 0 {name=l16 lab=gain}
-C {devices/lab_pin.sym} 520 -70 0 1 {name=l17 lab=mid}
-C {devices/lab_pin.sym} 520 -100 0 1 {name=l18 lab=vdd}
-T {minimum, for the gate's other half} 560 -120 0 0 0.2 0.2 {}
+ends sit near 0.55 V, so the PMOS beside it
+never turns on and the NMOS alone is sized} 260 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=l15 lab=mid}
+C {devices/lab_pin.sym} 580 -100 0 0 {name=l16 lab=gain}
+C {devices/lab_pin.sym} 620 -70 0 1 {name=l17 lab=in}
+C {devices/lab_pin.sym} 620 -100 0 1 {name=l18 lab=vdd}
+T {minimum, for the gate's other half} 660 -140 0 0 0.2 0.2 {}
 
-T {range inverter} 800 -180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -120 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -150 0 1 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 780 -120 0 0 {name=l20 lab=gain}
-C {devices/lab_pin.sym} 820 -90 0 1 {name=l21 lab=gainb}
-C {devices/lab_pin.sym} 820 -120 0 1 {name=l22 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MIN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l23 lab=gainb}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l24 lab=gain}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l25 lab=vss}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l26 lab=vss}
-T {static, so minimum size} 860 -60 0 0 0.2 0.2 {}
+T {range inverter} 1000 -180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -120 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -150 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 980 -120 0 0 {name=l20 lab=gain}
+C {devices/lab_pin.sym} 1020 -90 0 1 {name=l21 lab=gainb}
+C {devices/lab_pin.sym} 1020 -120 0 1 {name=l22 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MIN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l23 lab=gainb}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l24 lab=gain}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l26 lab=vss}
+T {static, so minimum size} 1060 -40 0 0 0.2 0.2 {}
