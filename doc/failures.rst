@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure below was met while the first cut was built and run at typical, and then at the five corners with ``signoff sim``. Each note gives the cause and the fix, or says that the failure is still open.
+Each failure below was met while the amplifier was built and run with ``signoff sim``, first at typical and then at the five corners. Each note gives the cause and the fix, or says that the failure is still open. Figures are from the schematic.
 
 Cascode bias above the gain node
 --------------------------------
@@ -38,15 +38,44 @@ Echo bursts that never ended
 
 The first ``function`` deck used the seventh argument of ngspice's SIN source as a cycle count. ngspice ignores it, so the high-gain burst ran on through the low-gain burst and the low-gain output read 603 mVpp. The bursts are now gated behavioural current sources in the bench, which start and stop at a zero crossing.
 
-Distortion at the slow corner (open)
-------------------------------------
+Distortion at the slow corner
+-----------------------------
 
-THD misses -30 dB at ss_cold and ss_hot, with -18.0 dB in high gain and -20.1 dB in low gain at ss_cold, while typical reads -37.4 and -42.7 dB. At 1.62 V and 0 C the input sits at 0.63 V and the follower needs 0.61 V, so the gain node rests at 1.24 V and must swing 0.23 V above that for 25 uApp. Simulation with each device replaced in turn by an ideal element shows that the PMOS load sets the distortion: with an ideal current source in its place THD improves to -32 dB.
+In the first cut THD missed -30 dB at ss_cold and ss_hot, with -18.0 dB in high gain and -20.1 dB in low gain at ss_cold, while typical read -37.4 and -42.7 dB. At 1.62 V and 0 C the input sat at 0.63 V and the follower needed 0.61 V, so the gain node rested at 1.23 V and peaked at 1.434 V for 25 uApp. That left the PMOS load 0.186 V of source-drain voltage against a Vdsat of 0.118 V, and its output resistance collapsed at every positive peak. With an ideal current source in place of the load, THD improved to -32 dB.
 
-Three attempts were recorded, each on the ``thd``, ``ac``, ``loop`` and ``noise`` benches at tt and ss_cold:
+Three size changes within that topology were tried, each on the ``thd``, ``ac``, ``loop`` and ``noise`` benches at tt and ss_cold:
 
-#. Load widened from 600/1 to 1200/1 and 2400/1 um to lower its saturation voltage. THD at ss_cold improved from -13 to -16 and -19 dB, while the load's capacitance at the gain node cut the loop gain at 15 MHz. The design keeps 2400/1.
+#. Load widened from 600/1 to 1200/1 and 2400/1 um to lower its saturation voltage. THD at ss_cold improved from -13 to -16 and -19 dB, while the load's capacitance at the gain node cut the loop gain at 15 MHz.
 #. Input device of 4000/0.25 um and follower of 4000/0.35 um, which use the lower threshold of longer lvt devices to lower the gain node by 0.12 V. The follower's capacitance at the gain node cut the phase margin to 44 degrees, and THD stayed at -20 dB.
 #. Load of 840/0.35 and 1200/0.5 um for the same saturation voltage with less capacitance. THD at ss_cold reached -27 and -24 dB, but the short load halved the gain node's resistance, so the bandwidth at ss_cold fell to 17 and 21 MHz and the step to 4.7 and 5.2 dB.
 
-The rows ``thd_hg``, ``thd_lg``, ``mc_thd_hg`` and ``mc_thd_lg`` stay in ``signoff/pending`` with these figures.
+The design was then changed. A bleed current source into the cascode node takes most of the input device's current, so the load carries only a part of it from a bias line of its own and sits near weak inversion. Four attempts of the changed design were run. The figures are high gain unless both ranges are given (high, then low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Attempt
+     - Change
+     - tt
+     - ss_cold
+   * - 1
+     - Bleed of 85 percent of the input current on its own line, strong-inversion bias core, input L = 0.35 um, MIM capacitors 1.8 times the area, segments 0.9 times as long
+     - THD -44.3 and -52.4 dB, 84.33 and 77.37 dBohm, step 6.96 dB, 46.6 MHz, peaking 1.30 dB, PM 47.6 and 52.7 deg, 9.86 nArms
+     - THD -33.4 and -41.5 dB at 474 mVpp, 85.62 dBohm, step 7.31 dB, 37.8 MHz, peaking 1.33 dB, PM 47.2 deg, 9.98 nArms
+   * - 2
+     - As 1 with a beta multiplier in weak inversion
+     - THD -41.7 and -49.9 dB, 84.43 and 77.41 dBohm, step 7.02 dB, peaking 1.51 dB, PM 46.2 and 51.5 deg, 9.86 nArms
+     - THD -33.8 and -42.0 dB, 85.57 dBohm, step 7.29 dB, peaking 1.25 dB, PM 47.7 deg, 9.73 nArms
+   * - 3
+     - As 2 with an ideal 5 kohm and 10 pF in series from the gain node to ground, MIM capacitors 1.44 times the area, 21 and 22 segments
+     - THD -45.4 and -48.9 dB, 84.60 and 78.49 dBohm, step 6.11 dB, 33.5 MHz, peaking 0.36 dB, PM 65.4 and 65.3 deg, 9.82 nArms
+     - THD -35.3 and -38.0 dB, 85.17 dBohm, step 5.95 dB, 26.4 MHz, peaking 0.41 dB, PM 68.1 deg, 9.71 nArms
+   * - 4
+     - As 3 with the shunt drawn from the PDK (res_high_po and an NMOS capacitor), load at a quarter of the input current, bleed at L = 2 um, follower 3000 um wide, cascode L = 0.25 um, 25 pF on ``vbp``
+     - THD -47.9 and -52.7 dB, 84.22 and 78.04 dBohm, step 6.18 dB, 36.3 MHz, peaking 0.26 dB, PM 66.2 and 67.1 deg, 8.72 nArms
+     - THD -34.3 and -38.7 dB at 435 mVpp, 84.91 dBohm, step 6.15 dB, 29.4 MHz, peaking 0.23 dB, PM 68.4 deg, 8.64 nArms
+
+Attempts 1 and 2 met the THD rows but broke the loop. The bleed raised the gain node's resistance so far that the loop became a double integrator between the gain-node pole and the feedback zero. The high range then peaked near 15 MHz, which lifted the step above 6.4 dB and spread the high-gain transimpedance over 3.04 dB of the 3 dB window. The weak-inversion core holds gm1 at 0.85 of typical at the slow corners instead of 0.80, which did not change the loop's shape. The series RC of attempt 3 makes the gain node resistive from 3 MHz up, so the loop is a single integrator through crossover and the phase margin returned to 65 degrees. Attempt 4 is the design. Its load keeps 0.200 V at the top of the swing at ss_cold against a Vdsat of 0.086 V, and every row of the specification is met at the five corners and over 40 mismatch samples at ss_cold and ss_hot (THD -33.7 dB in the worst sample).
+
+The bleed costs input capacitance. The cascode carries only the load's current, so the input Miller factor, printed by the ``ac`` bench as ``miller_hg``, reads 6.8 at tt and up to 8.1 at ff_hot instead of about 2. With the 0.6 pF of Cgd of the input device this adds about 3 pF to the 23 pF at the input. The input noise still fell, to 8.7 nArms at tt, because the load's gm fell to a fifth of gm1.
