@@ -5,12 +5,50 @@ CELLS := yeltia_bias yeltia_gain yeltia_buffer yeltia_feedback
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BENCHES := ac noise loop thd function startup fbnet
 CONFIG := signoff/yeltia.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 
-.PHONY: all netlists benches check test signoff clean
+.PHONY: all netlists layout extract picture benches check test signoff clean
 
-all: netlists benches
+all: netlists extract benches
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/yeltia.spice
+
+# schematic of the drawn cell: the leaf netlists under the top level, without estimated wire loads
+build/yeltia.spice: $(NETLISTS) spice/yeltia.spice
+	@echo "schematic yeltia"
+	@for netlist in $(NETLISTS); do \
+	  sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/^\*\*/d' -e '/^\*\.iopin/d' $$netlist; \
+	done > $@.tmp
+	@grep -v -e '^cw_' -e '^\* estimated' spice/yeltia.spice >> $@.tmp
+	@mv $@.tmp $@
+
+# the whole amplifier drawn by the layout script, as GDS
+layout: build/layout/yeltia.gds
+
+build/layout/yeltia.gds: $(LAYOUT_SOURCES)
+	@mkdir -p $(@D)
+	@echo "layout yeltia"
+	@rm -f $(@D)/*.mag $(@D)/*.gds
+	@cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/yeltia.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -h "^yeltia:" $(@D)/magic.log || true
+	@test -s $@
+
+# Magic's extraction of the drawn cell, with parallel fingers merged so the benches run fast
+extract: build/layout/yeltia_merged.spice
+
+build/extracted/yeltia.spice: build/layout/yeltia.gds build/yeltia.spice
+	@echo "extract yeltia"
+	@signoff extract signoff/yeltia_layout.toml yeltia
+
+build/layout/yeltia_merged.spice: build/extracted/yeltia.spice yeltia/merge.py
+	@python3 -m yeltia.merge $< $@
+
+# picture of the layout for the documentation
+picture: doc/layout.png
+
+doc/layout.png: build/layout/yeltia.gds layout/picture.py
+	@klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -18,7 +56,7 @@ build/xschem/%.spice: xschem/%.sch
 	@xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-benches: netlists
+benches: netlists extract
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
@@ -27,7 +65,7 @@ benches: netlists
 test:
 	python3 -m pytest -v tests
 
-signoff: netlists
+signoff: netlists extract
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

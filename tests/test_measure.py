@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from yeltia.measure import (MeasureError, amplitude_pp, f3db, integrated_noise, noise_parts,
-                            peaking_db, read_parts, read_table, thd_db, value_at, ztdev_db)
+from yeltia.measure import (MeasureError, amplitude_pp, f3db, instance_models, integrated_noise,
+                            noise_parts, peaking_db, read_parts, read_table, thd_db, value_at, ztdev_db)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -349,6 +349,89 @@ def test_noise_parts_group_by_block_and_device(tmp_path):
     parts = noise_parts(read_parts(path))
     assert set(parts) == {"gain_m1", "gain_m3", "feedback_ri", "feedback_ro"}
     assert parts["gain_m1"] == pytest.approx(5e-9)
+
+
+# the same parts in a flat extracted cell: two 5.73 um segments (body and head), the input device
+FLAT_PARTS = """inoise_total = 7.0e-09
+inoise_total.m.xdut.x12.msky130_fd_pr__nfet_01v8_lvt = 5.0e-09
+inoise_total.m.xdut.x12.msky130_fd_pr__nfet_01v8_lvt.id = 4.9e-09
+inoise_total_r.xdut.x40.x0.rbody = 3.0e-09
+inoise_total_r.xdut.x40.x0.rhead = 4.0e-09
+inoise_total_r.xdut.x41.x0.rbody = 2.0e-09
+inoise_total_r.xdut.x41.x0.rbody_thermal = 2.0e-09
+inoise_total_r.xdut.x7.x0.rbody = 1.0e-09
+inoise_total_rload = 1.0e-11
+"""
+
+FLAT_CELLS = """* The cells of bench noise
+.subckt yeltia vdd vss in out fb gain
+X12 vss in xgain_x vss sky130_fd_pr__nfet_01v8_lvt ad=1.45 pd=10.29
++ as=1.45 ps=10.29 w=10 l=0.35
+X40 net_1 net_2 vss sky130_fd_pr__res_high_po_5p73 l=5.29
+X41 net_2 net_3 vss
++ sky130_fd_pr__res_high_po_5p73 l=5.29
+X7 gn xgain_gz vss sky130_fd_pr__res_high_po_1p41 l=21
+.ends
+.subckt other a b
+X40 a b sky130_fd_pr__res_high_po_0p35 l=1
+.ends
+"""
+
+
+def flat_run(d):
+    (d / "cells.spice").write_text(FLAT_CELLS)
+    (d / "run.sp").write_text(f"* run\n.include {d / 'cells.spice'}\n.include /nowhere/models.spice\n.end\n")
+
+
+def test_instance_models_reads_deck_and_include(tmp_path):
+    flat_run(tmp_path)
+    assert instance_models(tmp_path) == {"x12": "nfet_01v8_lvt", "x40": "res_high_po_5p73",
+                                         "x41": "res_high_po_5p73", "x7": "res_high_po_1p41"}
+
+
+def test_instance_models_missing_deck_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing file"):
+        instance_models(tmp_path)
+
+
+def test_instance_models_without_cell_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("* run\n.subckt other a b\nX1 a b sky130_fd_pr__res_high_po_0p35 l=1\n.ends\n")
+    with pytest.raises(MeasureError, match="no instance of yeltia"):
+        instance_models(tmp_path)
+
+
+def test_noise_parts_flat_grouped_by_model(tmp_path):
+    path = tmp_path / "parts.txt"
+    path.write_text(FLAT_PARTS)
+    flat_run(tmp_path)
+    parts = noise_parts(read_parts(path), lambda: instance_models(tmp_path))
+    assert set(parts) == {"nfet_01v8_lvt", "res_high_po_5p73", "res_high_po_1p41"}
+    assert parts["nfet_01v8_lvt"] == pytest.approx(5e-9)
+    assert parts["res_high_po_5p73"] == pytest.approx(np.sqrt(9 + 16 + 4) * 1e-9)
+
+
+def test_noise_parts_flat_without_netlist_fails(tmp_path):
+    path = tmp_path / "parts.txt"
+    path.write_text(FLAT_PARTS)
+    with pytest.raises(MeasureError, match="no netlist"):
+        noise_parts(read_parts(path))
+
+
+def test_noise_parts_flat_unknown_instance_fails(tmp_path):
+    path = tmp_path / "parts.txt"
+    path.write_text(FLAT_PARTS + "inoise_total_r.xdut.x99.x0.rbody = 1.0e-09\n")
+    flat_run(tmp_path)
+    with pytest.raises(MeasureError, match="instance x99"):
+        noise_parts(read_parts(path), lambda: instance_models(tmp_path))
+
+
+def test_noise_command_flat_cell(tmp_path):
+    noise_files(tmp_path)
+    (tmp_path / "noise_parts_hg.txt").write_text(FLAT_PARTS)
+    flat_run(tmp_path)
+    got = figures(run("noise", "--dir", tmp_path))
+    assert got["rfb_hg_narms"] == pytest.approx(np.sqrt(29), rel=1e-4)
+    assert got["part_nfet_01v8_lvt_narms"] == pytest.approx(5.0, rel=1e-4)
 
 
 def test_noise_parts_without_amplifier_fail(tmp_path):

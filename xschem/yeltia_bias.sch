@@ -13,12 +13,12 @@ C {devices/iopin.sym} 0 -520 0 0 {name=p5 lab=vcas}
 C {devices/iopin.sym} 0 -490 0 0 {name=p6 lab=vbb}
 
 T {beta multiplier} 200 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -560 0 0 {name=MB3 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -560 0 0 {name=MB3 L=2 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -590 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 180 -560 0 0 {name=l2 lab=vpm}
 C {devices/lab_pin.sym} 220 -530 0 1 {name=l3 lab=vn}
 C {devices/lab_pin.sym} 220 -560 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -560 0 0 {name=MB4 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -560 0 0 {name=MB4 L=2 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -590 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 380 -560 0 0 {name=l6 lab=vpm}
 C {devices/lab_pin.sym} 420 -530 0 1 {name=l7 lab=vpm}
@@ -65,12 +65,12 @@ C {devices/lab_pin.sym} 1020 -420 0 1 {name=l31 lab=vss}
 T {pulls vpm down from the zero-current state} 1060 -460 0 0 0.2 0.2 {}
 
 T {NMOS reference} 1400 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -560 0 0 {name=MB13 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -560 0 0 {name=MB13 L=2 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -590 0 1 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 1380 -560 0 0 {name=l33 lab=vpm}
 C {devices/lab_pin.sym} 1420 -530 0 1 {name=l34 lab=vnr}
 C {devices/lab_pin.sym} 1420 -560 0 1 {name=l35 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -420 0 0 {name=MB14 L=2 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -420 0 0 {name=MB14 L=2 W=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -450 0 1 {name=l36 lab=vnr}
 C {devices/lab_pin.sym} 1380 -420 0 0 {name=l37 lab=vnr}
 C {devices/lab_pin.sym} 1420 -390 0 1 {name=l38 lab=vss}
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 180 -140 0 0 {name=l41 lab=vbpr}
 C {devices/lab_pin.sym} 220 -110 0 1 {name=l42 lab=vbpr}
 C {devices/lab_pin.sym} 220 -140 0 1 {name=l43 lab=vdd}
 T {1/44 of the load, same L} 260 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MB5 L=2 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MB5 L=2 W=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l44 lab=vbpr}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l45 lab=vnr}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l46 lab=vss}
@@ -97,14 +97,14 @@ C {devices/lab_pin.sym} 580 -140 0 0 {name=l49 lab=vbbr}
 C {devices/lab_pin.sym} 620 -110 0 1 {name=l50 lab=vbbr}
 C {devices/lab_pin.sym} 620 -140 0 1 {name=l51 lab=vdd}
 T {1/37.5 of the bleed, same L} 660 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MB11 L=2 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MB11 L=2 W=12 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l52 lab=vbbr}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l53 lab=vnr}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l55 lab=vss}
 
 T {sink reference} 1000 -220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -140 0 0 {name=MB7 L=2 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -140 0 0 {name=MB7 L=2 W=44 nf=22 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 980 -140 0 0 {name=l57 lab=vpm}
 C {devices/lab_pin.sym} 1020 -110 0 1 {name=l58 lab=vbn}
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 1020 0 0 1 {name=l63 lab=vss}
 T {1/40 of the sink, same L} 1060 -40 0 0 0.2 0.2 {}
 
 T {cascode reference} 1400 -220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -140 0 0 {name=MB9 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -140 0 0 {name=MB9 L=2 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -170 0 1 {name=l64 lab=vdd}
 C {devices/lab_pin.sym} 1380 -140 0 0 {name=l65 lab=vpm}
 C {devices/lab_pin.sym} 1420 -110 0 1 {name=l66 lab=vcasr}
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1820 -110 0 1 {name=l76 lab=vbp}
 C {devices/lab_pin.sym} 1800 -140 0 0 {name=l77 lab=vss}
 T {20 kohm into 45 pF with the load's own gate:
 a 180 kHz corner and 0.9 us for start-up} 1860 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -140 0 0 {name=MCB L=10 W=300 nf=30 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -140 0 0 {name=MCB L=10 W=300 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -170 0 1 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 2080 -140 0 0 {name=l79 lab=vbp}
 C {devices/lab_pin.sym} 2120 -110 0 1 {name=l80 lab=vdd}
@@ -155,7 +155,7 @@ C {sky130_fd_pr/res_high_po.sym} 1820 0 0 0 {name=RBB W=0.35 L=50 model=res_high
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l82 lab=vbbr}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l83 lab=vbb}
 C {devices/lab_pin.sym} 1800 0 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=MCBB L=10 W=100 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=MCBB L=10 W=100 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l86 lab=vbb}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l87 lab=vdd}
@@ -165,7 +165,7 @@ C {sky130_fd_pr/res_high_po.sym} 1820 140 0 0 {name=RCF W=0.35 L=50 model=res_hi
 C {devices/lab_pin.sym} 1820 110 0 1 {name=l89 lab=vcasr}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l90 lab=vcas}
 C {devices/lab_pin.sym} 1800 140 0 0 {name=l91 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 140 0 0 {name=MCC L=10 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 140 0 0 {name=MCC L=10 W=100 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 110 0 1 {name=l92 lab=vss}
 C {devices/lab_pin.sym} 2080 140 0 0 {name=l93 lab=vcas}
 C {devices/lab_pin.sym} 2120 170 0 1 {name=l94 lab=vss}

@@ -55,11 +55,11 @@ L=0.15 at ss_cold, which the gain node's headroom needs.
 The extra 1.6 pF of gate is 7 percent of the input} 360 -20 0 0 0.2 0.2 {}
 
 T {gain node shunt} 800 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -220 0 0 {name=RZ W=1.41 L=21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -220 0 0 {name=RZ W=1.41 L=23 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -250 0 1 {name=l17 lab=gn}
 C {devices/lab_pin.sym} 800 -190 0 1 {name=l18 lab=gz}
 C {devices/lab_pin.sym} 780 -220 0 0 {name=l19 lab=vss}
-T {5 kohm sets the gain node's impedance from 3 MHz up,
+T {5.5 kohm sets the gain node's impedance from 3 MHz up,
 so the loop is a single integrator through crossover} 840 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=MZ L=10 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -90 0 1 {name=l20 lab=vss}

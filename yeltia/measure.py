@@ -126,14 +126,68 @@ def integrated_noise(freq, density, f_lo=BAND[0], f_hi=BAND[1]):
 # or inoise_total_r.xdut.xfeedback.xri[3].rbody; its sub-parts (.id, _thermal) are skipped
 PART = re.compile(r"inoise_total(?:\.m|_r)\.xdut\.x(\w+)\.x([a-z]+\d*)(?:\[\d+\])?\.(?:msky130\w+|rbody|rhead)")
 
+# the same in the flat extracted cell, such as inoise_total.m.xdut.x12.msky130_fd_pr__nfet_01v8_lvt
+# or inoise_total_r.xdut.x971.x0.rbody, grouped by the instance's model
+FLAT_PART = re.compile(r"inoise_total(?:\.m|_r)\.xdut\.(x\d+)\.(?:x\d+\.)?(?:msky130\w+|rbody|rhead)")
 
-def noise_parts(parts):
+# the feedback segments: by device in the schematic, by model in the extracted cell, where only
+# the segments use 5.73 um poly
+FEEDBACK_PARTS = ("feedback_ri", "feedback_ro", "res_high_po_5p73")
+
+
+def instance_models(directory, cell="yeltia"):
+    """Model of each instance of CELL, read from the run's deck and the files it includes beside it."""
+    directory = Path(directory)
+    deck = directory / "run.sp"
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: missing file")
+    lines = []
+    for path in [deck] + [directory / Path(line.split()[1]).name
+                          for line in deck.read_text(errors="replace").splitlines()
+                          if line.lower().startswith(".include") and len(line.split()) > 1
+                          and (directory / Path(line.split()[1]).name).is_file()]:
+        for line in path.read_text(errors="replace").splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    models, inside = {}, False
+    for line in lines:
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x"):
+            model = next((f for f in fields[1:] if f.startswith("sky130_fd_pr__")), None)
+            if model:
+                models[fields[0]] = model.removeprefix("sky130_fd_pr__")
+    if not models:
+        raise MeasureError(f"{deck}: no instance of {cell} in the run's netlist")
+    return models
+
+
+def noise_parts(parts, models=None):
     groups = {}
+    flat = {}
     for name, value in parts.items():
         match = PART.fullmatch(name)
         if match:
             key = f"{match[1]}_{match[2]}"
             groups[key] = groups.get(key, 0.0) + value**2
+        elif FLAT_PART.fullmatch(name):
+            instance = FLAT_PART.fullmatch(name)[1]
+            flat[instance] = flat.get(instance, 0.0) + value**2
+    if not groups and flat:
+        if models is None:
+            raise MeasureError("the noise list names flat instances, and no netlist gives their models")
+        table = models()
+        for instance, power in flat.items():
+            if instance not in table:
+                raise MeasureError(f"instance {instance} of the noise list is not in the netlist")
+            groups[table[instance]] = groups.get(table[instance], 0.0) + power
     if not groups:
         raise MeasureError("no noise part of the amplifier in the list")
     return {key: float(np.sqrt(power)) for key, power in groups.items()}
@@ -219,8 +273,8 @@ def _ac(on, args):
 
 
 def _noise(on, args):
-    parts = on("noise_parts_hg", noise_parts)
-    poly = np.sqrt(sum(parts.get(f"feedback_{unit}", 0.0) ** 2 for unit in ("ri", "ro")))
+    parts = on("noise_parts_hg", noise_parts, lambda: instance_models(args.dir))
+    poly = np.sqrt(sum(parts.get(key, 0.0) ** 2 for key in FEEDBACK_PARTS))
     largest = sorted(parts.items(), key=lambda item: -item[1])[:NOISE_PARTS_LISTED]
     return ([(f"in_{r}_narms", on(f"noise_{r}", integrated_noise) * 1e9) for r in RANGES]
             + [("rfb_hg_narms", poly * 1e9)]
