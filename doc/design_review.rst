@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, without simulation. A second review of the plan added two cases, and a review of the first cut added cases 12 to 18. The table keeps each failing case, its severity, the fix that the design carries, and the test or run that covers it. Runs named ``signoff run`` are of ``signoff/yeltia.toml``.
+The plan was reviewed before design work by reading and arithmetic, without simulation. A second review of the plan added two cases, and a review of the first cut added cases 12 to 18. The table keeps each failing case, its severity, the fix that the design carries, and the test or run that covers it. Runs named ``signoff run`` are of ``signoff/yeltia.toml``, and figures are from the extracted layout unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before design work by reading and arithmetic, without simu
    * - 1
      - The PMOS load mirrors the bias reference about 40 times, so the reference's noise on ``vbp`` would reach the gain node 40 times larger and exceed the whole noise budget.
      - blocks noise_hg
-     - RC low-pass on ``vbp`` and ``vcas`` (50 kohm res_high_po into a MOS gate capacitor), settling start-up within 5 us.
-     - ``noise`` bench at every corner; its log lists the largest contributors, and the filter resistor reads 1.6 nArms at typical.
+     - RC low-pass on ``vbp``, ``vbb`` and ``vcas`` (res_high_po into MOS gate capacitors), settling start-up within 4.7 us at ss_cold.
+     - ``noise`` bench at every corner. It prints the largest contributors, and the filter resistors read 0.78 nArms together at typical.
    * - 2
      - A 100 nF bench coupling capacitor charges through 200 ohm for tens of microseconds, which spoils the start-up time and the idle power.
      - blocks startup_time
@@ -25,12 +25,12 @@ The plan was reviewed before design work by reading and arithmetic, without simu
    * - 3
      - With equal units the step falls low at ss_hot, and a small switch adds its resistance to low gain.
      - blocks gain_step
-     - Input-side unit one segment longer (22 against 21), switch NMOS of W/L 530, both ranges centred on their corner spreads.
+     - Units built from equal segments, switch NMOS of W/L 530, both ranges centred on their corner spreads. The drawn cell has 20 input-side and 22 output-side segments (case 17).
      - ``ac`` rows at five corners; the project's ``fb_switch`` row holds the switch under 50 ohm at every corner.
    * - 4
      - At ss_cold the buffer sink would fall to 0.75 of its typical current while the load needs 1.2 mA peak.
      - blocks thd_hg
-     - Sink of 3.3 mA at typical and 2.7 mA at ss_cold.
+     - Sink of 3.6 mA at typical and 3.0 mA at ss_cold.
      - ``thd`` rows at every corner; ``mc_thd`` rows at ss_cold and ss_hot.
    * - 5
      - Loop and model benches that wire the leaf blocks themselves cannot run on a flat extracted netlist.
@@ -51,26 +51,26 @@ The plan was reviewed before design work by reading and arithmetic, without simu
      - The load's gm cannot reach half of gm1 with a low saturation voltage.
      - stretch noise only
      - With the bleed the load carries a quarter of the input current and its gm is a fifth of gm1.
-     - ``noise`` stretch row, 10.0 nArms at ss_hot on the schematic.
+     - ``noise`` stretch row, 10.06 nArms at ss_hot on the extracted layout.
    * - 9
      - The function bench at a 15 MHz step over 120 us would take 8 to 15 minutes a corner.
      - costs CI time
-     - 13 us at a 0.25 ns step bound, about 6 s a corner.
+     - 13 us at a 0.25 ns step bound. The drawn cell is simulated with its parallel fingers merged, so the whole models run on it takes about 2.5 minutes on 8 cores.
      - CI wall time printed by ``.ci/run``.
    * - 10
      - A MIM capacitor across each series segment gives no damping: 21 capacitors of 12 fF in series make 0.6 fF across the unit, and 5 pF each would need more area than the whole amplifier.
      - blocks pm and peaking
      - Only the resistors are segmented. One MIM capacitor spans each whole unit, scaled inversely with its resistance so both units keep one time constant.
-     - The project's ``fb_cap_lg`` row on the ``fbnet`` bench holds the capacitance across the output-side unit between 380 and 580 fF at every corner, and the planted fault ``segment_caps.patch`` shows that it fails with a capacitor across every segment.
+     - The project's ``fb_cap_lg`` row on the ``fbnet`` bench holds the capacitance across the output-side unit between 300 and 500 fF at every corner, and the planted fault ``segment_caps.patch`` shows that it fails with a capacitor across every segment.
    * - 11
      - The transimpedance window is centred only on corners where resistors and transistors move together.
      - blocks zt15 and bw
-     - The crossings are a configuration of their own, ``signoff/yeltia_cross.toml``, with the transimpedance, step, bandwidth, peaking and phase-margin rows at six crossed corners. In the first cut the high-gain bandwidth fell to 23.9 MHz with fast transistors, high resistors, 85 C and 1.62 V. The weak-inversion bias core of the second design holds gm1 in proportion to 1/R, and the bandwidth there reads 27.4 MHz.
+     - The crossings are a configuration of their own, ``signoff/yeltia_cross.toml``, with the transimpedance, step, bandwidth, peaking and phase-margin rows at six crossed corners. In the first cut the high-gain bandwidth fell to 23.9 MHz with fast transistors, high resistors, 85 C and 1.62 V. The weak-inversion bias core of the second design holds gm1 in proportion to 1/R, and the bandwidth there reads 27.7 MHz on the extracted layout.
      - ``signoff run signoff/yeltia_cross.toml`` in CI.
    * - 12
      - At ss_cold and 1.62 V the gain node rests at 1.227 V and peaks at 1.434 V, leaving the PMOS load 0.186 V against a 0.118 V saturation voltage. THD reads -18.0 dB in high gain.
      - blocks thd_hg, thd_lg, mc_thd_hg, mc_thd_lg
-     - A bleed current source into the cascode node on its own filtered line, so the load carries a quarter of the input current near weak inversion. Its Vdsat falls to 0.086 V and it keeps 0.200 V at the top of the swing. THD reads -34.3 dB at ss_cold.
+     - A bleed current source into the cascode node on its own filtered line, so the load carries a quarter of the input current near weak inversion. Its Vdsat falls to 0.086 V, and it keeps 0.194 V at the top of the swing on the extracted layout. THD reads -34.3 dB at ss_cold and -33.9 dB in the worst mismatch sample.
      - ``thd`` rows at every corner and the ``mc_thd`` rows. The ``thd`` bench prints ``load_vsd_min_hg_v`` and ``sink_vds_min_hg_v`` (and the low-gain pair) at every corner.
    * - 13
      - Moving DC levels alone recovers about 0.12 V, which the first cut's attempts showed to be too little.
@@ -86,19 +86,19 @@ The plan was reviewed before design work by reading and arithmetic, without simu
      - The strong-inversion beta multiplier gives the input device 0.57 of its typical current at ss_cold, because its current falls as 1/R squared, and the high-gain bandwidth falls to 23.9 MHz at the fast, high-resistor, 85 C, 1.62 V crossing.
      - blocks bw_hg at a crossing
      - A beta multiplier in weak inversion, whose current is n kT ln4 / R, so gm1 follows 1/R. gm1 at ss_cold is 0.84 of typical. Its mirrors copy it through a strong-inversion NMOS reference, and the extra current goes to the bleed.
-     - ``signoff/yeltia_cross.toml``, where ``bw_hg`` reads 27.4 MHz at that crossing.
+     - ``signoff/yeltia_cross.toml``, where ``bw_hg`` reads 27.7 MHz at that crossing on the extracted layout.
    * - 16
      - Lowering the input's gate-source voltage lowers the output's DC level, and the sink needs 0.22 to 0.27 V at the bottom of the swing at ff_hot.
      - may block thd at ff_hot
-     - The output's least level is 0.34 V at ff_hot and 0.33 V at ss_hot, so the sink keeps its saturation there. THD at ff_hot reads -47.1 dB on the schematic.
+     - The output's least level is 0.35 V at ff_hot and 0.33 V at ss_hot on the extracted layout, so the sink keeps its saturation there. THD at ff_hot reads -46.9 dB.
      - ``sink_vds_min_hg_v`` and ``sink_vds_min_lg_v`` of the ``thd`` bench at every corner.
    * - 17
      - The step reads 6.31 dB at tt against 6.4, because the node between the units lifts high gain above the 22 to 21 segment ratio.
      - thins gain_step
-     - 21 segments on the input side and 22 on the output side, so the ratio gives 5.82 dB and the lift brings the step to 6.12 to 6.18 dB over the corners.
-     - ``gain_step`` on the ``ac`` bench at five corners and at the crossings, on the extracted layout once drawn.
+     - 20 segments on the input side and 22 on the output side, so the ratio gives 5.62 dB and the lift, which grew with the smaller capacitors of the drawn cell, brings the step to 5.93 to 6.01 dB over the corners on the extracted layout.
+     - ``gain_step`` on the ``ac`` bench at five corners and at the six crossings, on the extracted layout.
    * - 18
      - A smaller follower current saves only 18 mV but leaves the follower 0.15 mA at the negative peak of a 1.15 mA load current.
      - would block thd
-     - The sink stays at 2.7 mA at ss_cold, and the follower was widened to 3000 um instead.
+     - The sink stays at 3.0 mA at ss_cold, and the follower was widened to 3000 um instead.
      - ``thd`` at every corner.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure below was met while the amplifier was built and run with ``signoff sim``, first at typical and then at the five corners. Each note gives the cause and the fix, or says that the failure is still open. Figures are from the schematic.
+Each failure below was met while the amplifier was built and run with ``signoff sim``, first at typical and then at the five corners. Each note gives the cause and the fix, or says that the failure is still open. Figures are from the schematic unless a note names the extracted cell.
 
 Cascode bias above the gain node
 --------------------------------
@@ -79,3 +79,13 @@ The design was then changed. A bleed current source into the cascode node takes 
 Attempts 1 and 2 met the THD rows but broke the loop. The bleed raised the gain node's resistance so far that the loop became a double integrator between the gain-node pole and the feedback zero. The high range then peaked near 15 MHz, which lifted the step above 6.4 dB and spread the high-gain transimpedance over 3.04 dB of the 3 dB window. The weak-inversion core holds gm1 at 0.85 of typical at the slow corners instead of 0.80, which did not change the loop's shape. The series RC of attempt 3 makes the gain node resistive from 3 MHz up, so the loop is a single integrator through crossover and the phase margin returned to 65 degrees. Attempt 4 is the design. Its load keeps 0.200 V at the top of the swing at ss_cold against a Vdsat of 0.086 V, and every row of the specification is met at the five corners and over 40 mismatch samples at ss_cold and ss_hot (THD -33.7 dB in the worst sample).
 
 The bleed costs input capacitance. The cascode carries only the load's current, so the input Miller factor, printed by the ``ac`` bench as ``miller_hg``, reads 6.8 at tt and up to 8.1 at ff_hot instead of about 2. With the 0.6 pF of Cgd of the input device this adds about 3 pF to the 23 pF at the input. The input noise still fell, to 8.7 nArms at tt, because the load's gm fell to a fifth of gm1.
+
+Bandwidth of the drawn cell
+---------------------------
+
+The first extraction of the drawn amplifier read a high-gain bandwidth of 31.7 MHz at tt and 25.2 MHz at ss_hot, against 36.3 and 28.8 MHz on the schematic, and 24.1 MHz at the fast, high-resistor, 85 C, 1.62 V crossing. The transimpedance fell by 0.23 dB. The gain node's wiring came to about 0.5 pF against the 40 fF estimate, and each drawn MIM capacitor carries about 22 fF of fringe besides its area, so the loop lost gain near crossover while the feedback zero moved down. The output-side MIM capacitor was reduced from 15.5 to 14.0 um square (the input-side one in proportion), the gain-node shunt resistor was lengthened from 21 to 23 um, and the input-side unit was shortened to 20 segments because the smaller capacitors lift the high range at 15 MHz. The extraction then reads 35.9 MHz at tt, 29.0 MHz at ss_hot and 27.7 MHz at that crossing, with the step between 5.89 and 6.01 dB. These figures come from ``signoff sim`` of the ``ac`` bench on the extracted cell, at the five corners and the six crossings.
+
+Generated devices drawn twice
+-----------------------------
+
+Running the layout script a second time in a folder that still held the first run's ``.mag`` files loaded the old cell back, and every generated device was drawn twice. DRC then found MIM-to-via spacing errors and LVS failed. ``make layout`` deletes the folder's ``.mag`` and GDS files before it draws.

@@ -148,6 +148,31 @@ proc yeltia_bias {x0 y0} {
     lappend shapes [list metal2 [expr {$xj - 0.16}] $track_y(core_vn) [expr {$xj + 0.16}] $yg]
     lappend track_x(core_vn) $xj
 
+    # Strap a mirror array's drains to their channel tracks and its joined gates to the gate track
+    set mirror_straps {{dev nf order nets gate_net} {
+        upvar 1 shapes shapes track_x track_x track_y track_y source_tie source_tie strip strip \
+            via1 via1 dummy_gate_tie dummy_gate_tie gate_bar gate_bar finger finger
+        for {set j 0} {$j <= $nf} {incr j} {
+            if {$j % 2 == 1 || $j == 0 || $j == $nf} {
+                lappend shapes {*}[apply $source_tie $dev $j]
+                continue
+            }
+            set net [dict get $nets [lindex $order [expr {$j / 2 - 1}]]]
+            set xs [apply $strip $dev $j]
+            lappend shapes [list metal1 [expr {$xs - 0.115}] $track_y($net) [expr {$xs + 0.115}] \
+                                [expr {[dict get $dev cb] + 0.1}]]
+            lappend shapes {*}[apply $via1 $xs $track_y($net)]
+            lappend track_x($net) $xs
+        }
+        lappend shapes {*}[apply $dummy_gate_tie $dev 0] {*}[apply $dummy_gate_tie $dev [expr {$nf - 1}]]
+        lappend shapes {*}[apply $gate_bar $dev 1 [expr {$nf - 2}]]
+        set xj [apply $finger $dev [expr {$nf / 2 - 1}]]
+        set yg [dict get $dev gatey]
+        lappend shapes {*}[apply $via1 $xj $yg]
+        lappend shapes [list metal2 [expr {$xj - 0.16}] $track_y($gate_net) [expr {$xj + 0.16}] $yg]
+        lappend track_x($gate_net) $xj
+    }}
+
     # Place the PMOS mirror array
     set pmir [apply $mos 22.95 $band_b 2 2 40 p]
     lappend devices bias_pmir pfet_01v8 22.95 $band_b 0 \
@@ -155,26 +180,8 @@ proc yeltia_bias {x0 y0} {
     set porder {mb7 mb9 mb7 mb13 mb7 mb3 mb7 mb4 mb7 mb7 mb7 mb4 mb7 mb3 mb7 mb13 mb7 mb9 mb7}
     array set pnet {mb7 vbn mb9 vcasr mb13 vnr mb3 vn mb4 vpm}
 
-    # Strap the PMOS mirror drains down to the channel
-    for {set j 0} {$j <= 40} {incr j} {
-        if {$j % 2 == 1 || $j == 0 || $j == 40} {
-            lappend shapes {*}[apply $source_tie $pmir $j]
-            continue
-        }
-        set net $pnet([lindex $porder [expr {$j / 2 - 1}]])
-        set xs [apply $strip $pmir $j]
-        lappend shapes [list metal1 [expr {$xs - 0.115}] $track_y($net) [expr {$xs + 0.115}] \
-                            [expr {[dict get $pmir cb] + 0.1}]]
-        lappend shapes {*}[apply $via1 $xs $track_y($net)]
-        lappend track_x($net) $xs
-    }
-    lappend shapes {*}[apply $dummy_gate_tie $pmir 0] {*}[apply $dummy_gate_tie $pmir 39]
-    lappend shapes {*}[apply $gate_bar $pmir 1 38]
-    set xj [apply $finger $pmir 19]
-    set yg [dict get $pmir gatey]
-    lappend shapes {*}[apply $via1 $xj $yg]
-    lappend shapes [list metal2 [expr {$xj - 0.16}] $track_y(vpm) [expr {$xj + 0.16}] $yg]
-    lappend track_x(vpm) $xj
+    # Strap the PMOS mirror to the channel
+    apply $mirror_straps $pmir 40 $porder [array get pnet] vpm
 
     # Join the core tracks to the channel
     foreach {net x} {vn 59.0 vpm 62.0} {
@@ -191,26 +198,8 @@ proc yeltia_bias {x0 y0} {
     set norder {mb11 mb5 mb11 mb14 mb11 mb11 mb14 mb11 mb5 mb11}
     array set nnet {mb11 nmir_vbbr mb5 nmir_vbpr mb14 nmir_vnr}
 
-    # Strap the NMOS mirror drains down to its channel
-    for {set j 0} {$j <= 22} {incr j} {
-        if {$j % 2 == 1 || $j == 0 || $j == 22} {
-            lappend shapes {*}[apply $source_tie $nmir $j]
-            continue
-        }
-        set net $nnet([lindex $norder [expr {$j / 2 - 1}]])
-        set xs [apply $strip $nmir $j]
-        lappend shapes [list metal1 [expr {$xs - 0.115}] $track_y($net) [expr {$xs + 0.115}] \
-                            [expr {[dict get $nmir cb] + 0.1}]]
-        lappend shapes {*}[apply $via1 $xs $track_y($net)]
-        lappend track_x($net) $xs
-    }
-    lappend shapes {*}[apply $dummy_gate_tie $nmir 0] {*}[apply $dummy_gate_tie $nmir 21]
-    lappend shapes {*}[apply $gate_bar $nmir 1 20]
-    set xj [apply $finger $nmir 10]
-    set yg [dict get $nmir gatey]
-    lappend shapes {*}[apply $via1 $xj $yg]
-    lappend shapes [list metal2 [expr {$xj - 0.16}] $track_y(nmir_vnr) [expr {$xj + 0.16}] $yg]
-    lappend track_x(nmir_vnr) $xj
+    # Strap the NMOS mirror to its channel
+    apply $mirror_straps $nmir 22 $norder [array get nnet] nmir_vnr
 
     # Join the NMOS mirror gates to the channel
     set x 206.0

@@ -2,32 +2,8 @@
 
 proc yeltia_gain {x0 y0} {
     # Set up the drawing helpers
-    set rect [list [list layer x1 y1 x2 y2 [list ox $x0] [list oy $y0]] {
-        set corners {}
-        foreach value [list [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]] {
-            lappend corners [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-        }
-        box {*}$corners
-        paint $layer
-    }]
-    set place [list [list name model xl yb parameters [list ox $x0] [list oy $y0]] {
-        set xs [format %.3fum [expr {round(($ox + $xl) * 200.0) / 200.0}]]
-        set ys [format %.3fum [expr {round(($oy + $yb) * 200.0) / 200.0}]]
-        box $xs $ys $xs $ys
-        magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
-    }]
-    set strap [list [list x ya yb [list rect $rect]] {
-        apply $rect metal1 [expr {$x - 0.13}] [expr {$ya - 0.03}] [expr {$x + 0.13}] [expr {$yb + 0.03}]
-        apply $rect via1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb
-    }]
-    set stack [list [list x1 y1 x2 y2 [list rect $rect]] {
-        apply $rect metal2 $x1 $y1 $x2 $y2
-        apply $rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-        apply $rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    }]
-    set snap {{value} {
-        expr {round($value * 200.0) / 200.0}
-    }}
+    set helpers [drawing_helpers $x0 $y0]
+    dict with helpers {}
 
     # Set the floor plan
     set width 170.0
@@ -74,14 +50,8 @@ proc yeltia_gain {x0 y0} {
     apply $place gain_rz res_high_po_1p41 [expr {$rz_x - 1.27}] [expr {$rz_y - 13.145}] {l 23 guard 1}
 
     # Set up strip and finger positions
-    set strip [list [list name k [list geometry $geometry]] {
-        set g [dict get $geometry $name]
-        expr {[dict get $g cx] + ($k - [dict get $g nf] / 2.0) * [dict get $g pitch]}
-    }]
-    set finger [list [list name j [list geometry $geometry]] {
-        set g [dict get $geometry $name]
-        expr {[dict get $g cx] + ($j - ([dict get $g nf] - 1) / 2.0) * [dict get $g pitch]}
-    }]
+    set positions [finger_positions $geometry]
+    dict with positions {}
 
     # Set the heights of the metal2 bars and gate bars
     set bars [dict create \
@@ -267,16 +237,9 @@ proc yeltia_gain {x0 y0} {
     # Draw the tracks and drop them onto the bars
     set pins [dict create]
     foreach {net tx1 tx2 from to drops} $tracks {
-        set ty1 [expr {$from eq "edge" ? 0.0 : [lindex [dict get $bars $from] 0]}]
-        set ty2 [lindex [dict get $bars $to] 1]
-        apply $rect metal3 $tx1 $ty1 $tx2 $ty2
-        foreach bar $drops {
-            lassign [dict get $bars $bar] by1 by2
-            apply $rect via2 [expr {$tx1 + 0.1}] [expr {$by1 + 0.1}] [expr {$tx2 - 0.1}] [expr {$by2 - 0.1}]
-        }
-        if {$from eq "edge"} {
-            dict lappend pins $net [list metal3 [apply $snap [expr {$x0 + $tx1}]] [apply $snap $y0] \
-                [apply $snap [expr {$x0 + $tx2}]] [apply $snap [expr {$y0 + 2.0}]]]
+        set pin [apply $track $tx1 $tx2 $from $to $drops $bars]
+        if {$pin ne ""} {
+            dict lappend pins $net $pin
         }
     }
 

@@ -1,7 +1,7 @@
 # yeltia layout
 
 set here [file dirname [file normalize [info script]]]
-foreach block {bias gain buffer feedback} {
+foreach block {helpers bias gain buffer feedback} {
     source [file join $here $block.tcl]
 }
 

@@ -27,5 +27,5 @@ C {devices/lab_pin.sym} 320 -170 0 1 {name=l5 lab=out}
 C {devices/lab_pin.sym} 280 -140 0 0 {name=l6 lab=vbn}
 C {devices/lab_pin.sym} 320 -110 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 320 -140 0 1 {name=l8 lab=vss}
-T {40 times the bias diode: 3.3 mA at tt and 2.7 mA at
+T {40 times the bias diode: 3.6 mA at tt and 3.0 mA at
 ss_cold, over twice the 1.15 mA peak load current} 360 -180 0 0 0.2 0.2 {}

@@ -1,59 +1,96 @@
 # yeltia
 
-yeltia is the receive transimpedance amplifier of one CMUT ultrasound channel, built from transistors on SKY130. It turns the echo current of a 20.7 pF CMUT element into about 400 mVpp for the time-gain stage across the 7.5 to 22.5 MHz band, and drives 200 ohm in parallel with 15 pF through a coupling capacitor. The static pin GAIN selects 84 dBohm (GAIN at vdd) or 78 dBohm (GAIN at vss). The supply is 1.62 to 1.98 V and the temperature range 0 to 85 C.
+yeltia is the receive transimpedance amplifier of one CMUT ultrasound channel, built from transistors on SKY130 and drawn as one cell. It turns the echo current of a 20.7 pF CMUT element into about 400 mVpp for the time-gain stage across the 7.5 to 22.5 MHz band, and drives 200 ohm in parallel with 15 pF through a coupling capacitor. The static pin GAIN selects 84 dBohm (GAIN at vdd) or 78 dBohm (GAIN at vss). The supply is 1.62 to 1.98 V and the temperature range 0 to 85 C.
 
 ```
                 +---------------------- yeltia_feedback ----------------------+
-                |  input-side unit, 22 segments   output-side unit, 21 segments|
+                |  input-side unit, 20 segments   output-side unit, 22 segments|
                 |  (shorted by the range switch      each unit: res_high_po    |
                 |   when GAIN is low)                segments, one MIM across  |
                 +----+---------------------------------------------------+----+
                      |                                                   | fb
 CMUT 20.7 pF    in   |                  gn                               |        4.7 nF
 + echo current ------+--> yeltia_gain --------> yeltia_buffer ---> out --+-------||---- 200 ohm || 15 pF
-                         lvt input 1600/0.15,   lvt follower in
-                         cascode, PMOS load     its own p-well
-                              ^ vbp vcas (RC filtered)  ^ vbn
-                              +------------ yeltia_bias +
-                              beta multiplier with start-up
+                         lvt input, cascode,    lvt follower in
+                         bleed, PMOS load,      its own p-well
+                         RC shunt on gn
+                              ^ vbp vbb vcas (RC filtered)  ^ vbn
+                              +-------------- yeltia_bias --+
+                              beta multiplier in weak inversion, with start-up
 ```
 
-The input device runs in weak inversion at 2.2 mA for 47 mS. Its cascode holds the input Miller capacitance near twice Cgd, so the loop keeps its bandwidth against the 20.7 pF of the element. The output DC level equals the input DC level, which is the input device's gate-source voltage, because no DC current flows in the feedback network. Each feedback unit is a string of equal poly segments with one MIM capacitor across the whole unit, so both ranges share one time constant and the gain step is a count of segments.
+The input device (lvt, 1600/0.35) carries 2.6 mA at typical for 51 mS. A bleed current source takes three quarters of that current into the cascode node, so the PMOS load carries only a quarter of it near weak inversion. Its saturation voltage is then 86 mV at ss_cold, and it stays saturated at the top of a 25 uApp swing at 1.62 V. A series resistor and capacitor from the gain node to ground make that node resistive from 3 MHz up, so the loop is a single integrator through crossover. The cascode holds the input device's drain nearly still, but because it carries only the load's current the input Miller factor is 6 to 8 instead of about 2, which adds about 3 pF to the 23 pF at the input. The bias core runs in weak inversion, so its current is n kT ln4 / R and gm1 follows 1/R as the feedback resistors do.
+
+The output DC level equals the input DC level, which is the input device's gate-source voltage (0.56 V at typical), because no DC current flows in the feedback network. Each feedback unit is a string of equal poly segments with one MIM capacitor across the whole unit, so both ranges share one time constant and the gain step is a count of segments.
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/yeltia.toml`, on the schematic: the four leaf blocks netlisted from xschem with the kit's junction areas, wired by `spice/yeltia.spice` with estimated wire loads. No figure comes from the model or an extracted layout yet. Typical is tt at 1.8 V and 27 C. The worst case is taken over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the mismatch rows, over 40 samples at ss_cold and at ss_hot.
+Every figure below comes from `signoff run signoff/yeltia.toml` at commit e857667, on the extracted layout: the drawn cell `yeltia`, extracted by Magic with its wiring capacitance and simulated with its parallel fingers merged. Typical is tt at 1.8 V and 27 C. The worst case is taken over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the mismatch rows, over 40 samples at ss_cold and at ss_hot.
 
-| Row | Limit | Typical | Worst | Where | Status |
-|---|---|---|---|---|---|
-| Transimpedance at 15 MHz, high gain | 82.5 to 85.5 dBohm | 84.42 | 85.30 | ss_hot | met |
-| Transimpedance at 15 MHz, low gain | 76.5 to 79.5 dBohm | 78.11 | 76.68 | ff_cold | met |
-| Gain step at 15 MHz | 5.6 to 6.4 dB | 6.31 | 6.31 | tt | met |
-| Upper -3 dB frequency, high gain | at least 25 MHz | 37.6 | 27.9 | ss_hot | met |
-| Upper -3 dB frequency, low gain | at least 25 MHz | 53.6 | 39.5 | ss_hot | met |
-| Peaking, high gain | at most 2 dB | 0.09 | 0.09 | tt | met |
-| Peaking, low gain | at most 2 dB | 0.00 | 0.00 | tt | met |
-| Input noise, 7.5 to 22.5 MHz, high gain | at most 16 nArms | 9.49 | 11.36 | ss_hot | met |
-| Loop phase margin, high gain | at least 45 deg | 64.6 | 64.6 | tt | met |
-| Loop phase margin, low gain | at least 45 deg | 63.4 | 63.4 | tt | met |
-| THD at 15 MHz, 25 uApp, high gain | at most -30 dB | -37.4 | -18.0 | ss_cold | missed |
-| THD at 15 MHz, 50 uApp, low gain | at most -30 dB | -42.7 | -20.1 | ss_cold | missed |
-| THD of every mismatch sample, high gain | at most -30 dB | | -17.4 | ss_cold, sample 27 | missed |
-| THD of every mismatch sample, low gain | at most -30 dB | | -19.6 | ss_cold, sample 27 | missed |
-| Transimpedance shift of a mismatch sample, high gain | at most 0.3 dB | | 0.23 | ss_cold, sample 4 | met |
-| Transimpedance shift of a mismatch sample, low gain | at most 0.3 dB | | 0.15 | ss_cold, sample 4 | met |
-| Supply power, high gain | at most 13 mW | 9.10 | | tt only | met |
-| Supply power, low gain | at most 13 mW | 9.13 | | tt only | met |
-| Echo of 25 uApp from power-up, high gain | 351 to 429 mVpp at tt | 414 | | tt only | met |
-| Echo of 25 uApp from power-up, high gain | 333 to 471 mVpp | 414 | 348 | ff_hot | met |
-| Echo of 50 uApp from power-up, low gain | 333 to 471 mVpp | 402 | 341 | ff_cold | met |
-| Supply current settled after the ramp | at most 10 us | 4.1 | 4.5 | ss_cold, 0.1 us ramp | met |
-| Supply current once started | at least 2 mA | 5.07 | 3.70 | ss_cold | met |
-| Model error on 15 MHz transimpedance | at most 0.5 dB | | | | not built |
+| Row | Limit | Typical | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| Transimpedance at 15 MHz, high gain | 82.5 to 85.5 dBohm | 84.19 | 85.22 | ss_hot | extracted | met |
+| Transimpedance at 15 MHz, low gain | 76.5 to 79.5 dBohm | 78.18 | 79.23 | ss_hot | extracted | met |
+| Gain step at 15 MHz | 5.6 to 6.4 dB | 6.01 | 5.93 | ff_hot | extracted | met |
+| Upper -3 dB frequency, high gain | at least 25 MHz | 35.9 | 29.0 | ss_hot | extracted | met |
+| Upper -3 dB frequency, low gain | at least 25 MHz | 44.6 | 34.6 | ss_hot | extracted | met |
+| Peaking, high gain | at most 2 dB | 0.30 | 0.36 | ff_cold | extracted | met |
+| Peaking, low gain | at most 2 dB | 0.06 | 0.08 | ff_cold | extracted | met |
+| Input noise, 7.5 to 22.5 MHz, high gain | at most 16 nArms | 8.71 | 10.06 | ss_hot | extracted | met |
+| Loop phase margin, high gain | at least 45 deg | 63.9 | 62.8 | ff_cold | extracted | met |
+| Loop phase margin, low gain | at least 45 deg | 64.8 | 63.3 | ff_cold | extracted | met |
+| THD at 15 MHz, 25 uApp, high gain | at most -30 dB | -50.9 | -34.3 | ss_cold | extracted | met |
+| THD at 15 MHz, 50 uApp, low gain | at most -30 dB | -54.2 | -37.7 | ss_cold | extracted | met |
+| THD of every mismatch sample, high gain | at most -30 dB | | -33.9 | ss_cold, sample 8 | extracted | met |
+| THD of every mismatch sample, low gain | at most -30 dB | | -37.3 | ss_cold, sample 8 | extracted | met |
+| Transimpedance shift of a mismatch sample, high gain | at most 0.3 dB | | 0.046 | ss_cold, sample 38 | extracted | met |
+| Transimpedance shift of a mismatch sample, low gain | at most 0.3 dB | | 0.036 | ss_cold, sample 38 | extracted | met |
+| Supply power, high gain | at most 13 mW | 11.60 | | tt only | extracted | met |
+| Supply power, low gain | at most 13 mW | 11.63 | | tt only | extracted | met |
+| Echo of 25 uApp from power-up, high gain | 351 to 429 mVpp at tt | 405 | | tt only | extracted | met |
+| Echo of 25 uApp from power-up, high gain | 333 to 471 mVpp | 405 | 347 | ff_cold | extracted | met |
+| Echo of 50 uApp from power-up, low gain | 333 to 471 mVpp | 406 | 456 | ss_hot | extracted | met |
+| Supply current settled after the ramp | at most 10 us | 3.9 | 4.7 | ss_cold, 0.1 us ramp | extracted | met |
+| Supply current once started | at least 2 mA | 6.46 | 5.11 | ss_cold | extracted | met |
+| Model error on 15 MHz transimpedance | at most 0.5 dB | | | | | not built |
 
-The stretch rows are printed and gate nothing. The noise stretch row (12 nArms) is met at every corner, with 11.36 nArms at ss_hot. The power stretch row (8 mW) is missed, with 9.10 and 9.13 mW at typical.
+The stretch rows are printed and gate nothing. The noise stretch row (12 nArms) is met at every corner, with 10.06 nArms at ss_hot. The power stretch row (8 mW) is missed, with 11.60 and 11.63 mW at typical. The model's SNR and yield rows are not built yet.
 
-Three rows of the project's own guard the feedback network. The capacitance across the output-side unit at 15 MHz reads 302 fF at typical and 266 to 339 fF over the corners, against 200 to 350 fF, which a capacitor across each segment instead of each unit would miss by two orders of magnitude. The range switch reads 21 ohm at typical and 46 ohm at ss_hot, against 50 ohm. The feedback resistors' share of the input noise reads 3.87 nArms at typical, against at least 3 nArms, which shows that the poly resistor models make noise. Every row and part that is not met or not built yet is listed in `signoff/pending`, with its figure.
+Three rows of the project's own guard the feedback network. The capacitance across the output-side unit at 15 MHz reads 381 fF at typical and 336 to 428 fF over the corners, against 300 to 500 fF, which a capacitor across each segment instead of each unit would miss by two orders of magnitude. The range switch reads 21 ohm at typical and 46 ohm at ss_hot, against 50 ohm. These two come from the feedback network's schematic, because the drawn cell is the whole amplifier. The feedback resistors' share of the input noise reads 4.00 nArms at typical on the extracted layout, against at least 3 nArms, which shows that the poly resistor models make noise.
+
+The `thd` bench also prints the headroom at both ends of the swing. At ss_cold and 1.62 V the gain node peaks at 1.426 V, which leaves the load 0.194 V, and the output's least level is 0.370 V, the sink's least drain-source voltage. At ff_hot, where the output sits lowest, the sink keeps 0.345 V.
+
+### Crossed corners
+
+`signoff/yeltia_cross.toml` holds the transimpedance, step, bandwidth, peaking and phase-margin rows at six crossings of the transistors against the opposite resistor and capacitor corner: ss with low resistors and capacitors at 1.62 V, 0 C and 85 C; ff with high resistors and capacitors at 1.98 V, 0 C and 85 C; and ff at 85 C and 1.62 V with both resistor corners. The limits are the specification's. Every row is met on the extracted layout, from `signoff run signoff/yeltia_cross.toml` at commit e857667.
+
+| Row | Least | Greatest | Worst crossing |
+|---|---|---|---|
+| Transimpedance at 15 MHz, high gain | 82.95 dBohm | 85.09 dBohm | ff, high R and C, 85 C, 1.62 V |
+| Transimpedance at 15 MHz, low gain | 76.99 dBohm | 79.20 dBohm | ff, high R and C, 85 C, 1.62 V |
+| Gain step at 15 MHz | 5.90 dB | 5.97 dB | ff, high R and C, 85 C, 1.62 V |
+| Upper -3 dB frequency, high gain | 27.7 MHz | 42.3 MHz | ff, high R and C, 85 C, 1.62 V |
+| Upper -3 dB frequency, low gain | 33.3 MHz | 56.1 MHz | ff, high R and C, 85 C, 1.62 V |
+| Peaking, high gain | 0.17 dB | 0.50 dB | ss, low R and C, 0 C |
+| Loop phase margin, high gain | 60.4 deg | 69.0 deg | ss, low R and C, 0 C |
+| Loop phase margin, low gain | 60.7 deg | 69.4 deg | ss, low R and C, 0 C |
+
+## Layout
+
+![yeltia layout](doc/layout.png)
+
+`layout/yeltia.tcl` draws the whole amplifier as the cell `yeltia` with the PDK's device generators in Magic. Each block is drawn by a procedure of its own (`layout/bias.tcl`, `gain.tcl`, `buffer.tcl` and `feedback.tcl`, with shared drawing helpers in `helpers.tcl`), and the top-level script places the blocks and routes between them. The bias generator lies at the bottom, the gain stage and the buffer above it, and the feedback network at the top.
+
+- The input device is two arrays of 80 fingers with a dummy finger at each end.
+- The bias mirrors are common-centroid: the beta multiplier's pair as five pieces in the order B B A B B, the PMOS mirrors on `vpm` and the NMOS mirrors on `vnr` each as one array of unit fingers, mirrored about its centre, with dummies.
+- The two feedback units are interdigitated segment by segment in one array of 42 segments and two end dummies, with both units' centroids at the centre of the array, so the step tracks across the die. One MIM capacitor spans each unit.
+- The follower sits in its own p-well over deep n-well, inside an n-well ring tied to vdd, with its body tied to its source.
+
+The cell is 315 by 229 um, and its area figure in `signoff run signoff/yeltia_layout.toml` is 72,237 um2. That is 76 percent of the 250 by 380 um (95,000 um2) of one amplifier with its bias in the 0.18 um CMOS front end of Analog Front End Low Noise Amplifier in 0.18-um CMOS for Ultrasound Imaging Applications, section IV and its Table II.
+
+`signoff/yeltia_layout.toml` is a configuration of kind analog for the drawn cell alone. It runs Magic's and KLayout's DRC and the LVS match against `build/yeltia.spice` (the four leaf netlists under the top level, without the estimated wire loads), extracts the cell, and holds its area within the 300 by 300 um planned for it and its supply current at the operating point at 2 mA or more. Its planted layout fault leaves out the follower's deep n-well, which ties the follower's body and `out` to the substrate, and LVS catches it.
+
+The models configurations simulate Magic's extraction of the cell (`signoff extract`), with every group of parallel fingers merged into one instance with `mult` and `m` by `python3 -m yeltia.merge`. Merging keeps each finger's junction areas and every wire capacitance, and the PDK's `mult` scales mismatch by the finger count as the schematic's multiplied devices do. The unmerged and the merged netlist of an earlier drawing of the cell were each run once with `signoff sim` of the `ac` and `thd` benches at tt. They gave the same transimpedance (83.993 dBohm), Miller factor (6.552) and THD (-52.18 dB), and the merged netlist ran in 23 s against 285 s. signoff checks that the merged netlist is an extraction of the cell before it simulates it.
 
 ## Ports
 
@@ -61,34 +98,41 @@ Three rows of the project's own guard the feedback network. The capacitance acro
 |---|---|---|
 | `vdd` | supply | 1.62 to 1.98 V |
 | `vss` | supply | ground |
-| `in` | input | CMUT element; DC level is the input device's gate-source voltage, near 0.58 V at typical |
+| `in` | input | CMUT element; DC level is the input device's gate-source voltage, near 0.56 V at typical |
 | `out` | output | to the time-gain stage through a coupling capacitor |
 | `fb` | input | output-side end of the feedback network; join it to `out` outside the cell |
 | `gain` | input | static range select: vdd for 84 dBohm, vss for 78 dBohm |
 
+The nets `gn`, `vbp`, `vbb`, `vcas` and `vbn` are labelled in the top cell for probing.
+
+yeltia has no clocked or synthesised logic. GAIN is a static pin, buffered and inverted by transistors in the feedback network, so the specification's logic bench, OpenROAD flow and logic fault do not apply.
+
 ## Use
 
-You need the SKY130 PDK in `$PDK_ROOT`, xschem, ngspice 45, Python 3 with numpy and pytest, and the sign-off command `signoff`.
+You need the SKY130 PDK in `$PDK_ROOT`, xschem, ngspice 45, Magic, netgen, KLayout, Python 3 with numpy and pytest, and the sign-off command `signoff`.
 
 ```
-make          # netlists the leaf schematics and runs every bench at typical
+make          # netlists, layout, extraction, then every bench at typical
+make layout   # build/layout/yeltia.gds
+make picture  # doc/layout.png, generated from the GDS by layout/picture.py
 make check    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make check` is the project's test command and what CI runs through `.ci/run`. Netlists and run folders go to `build/`.
+`make check` is the project's test command and what CI runs through `.ci/run`. Netlists, the layout and run folders go to `build/`.
 
 ## Sign-off
 
-yeltia needs the machine's `signoff` command, which runs the benches at every corner and over mismatch and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. The run today ends SIGNOFF OPEN, because the rows in `signoff/pending` are still open.
+yeltia needs the machine's `signoff` command, which runs the benches at every corner and over mismatch, checks the drawn cell, and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. The run of `signoff/yeltia.toml` today ends SIGNOFF OPEN, because the rows in `signoff/pending` are still open. The crossing and layout configurations end SIGNOFF PASS.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | the four leaf schematics |
-| `spice/` | `yeltia.spice`, the top level with the estimated wire loads |
+| `spice/` | `yeltia.spice`, the top level with the estimated wire loads used by the leaf benches |
+| `layout/` | the Magic scripts of the drawn cell and the script of its picture |
 | `benches/` | one ngspice deck per bench |
-| `yeltia/` | `measure.py`, the bench measurements for noise, THD and the AC figures |
-| `signoff/` | the locked limits, `yeltia.toml` and `pending` |
-| `tests/` | pytest cases and their inputs in `tests/cases/` |
-| `doc/` | the design review table and the design failure notes |
+| `yeltia/` | `measure.py`, the bench measurements for noise, THD and the AC figures, and `merge.py`, the finger merge |
+| `signoff/` | the locked limits, `yeltia.toml`, `yeltia_cross.toml`, `yeltia_layout.toml` and `pending` |
+| `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the design failure notes and the layout picture |
