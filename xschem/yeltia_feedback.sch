@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 220 -530 0 1 {name=l2 lab=ri[18:0],mid}
 C {devices/lab_pin.sym} 200 -560 0 0 {name=l3 lab=vss}
 T {about 365 ohm and 30 um2 a segment, 0.4 percent
 sigma each. 20 against 22 segments centres the step,
-which the node between the units lifts by 0.45 dB} 260 -600 0 0 0.2 0.2 {}
+which the node between the units lifts by 0.4 dB} 260 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -560 0 0 {name=CI model=cap_mim_m3_1 W=14.68 L=14.68 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -590 0 1 {name=l4 lab=mid}
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l5 lab=in}
