@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, without simulation. A second review of the plan added two cases, and a review of the first cut added cases 12 to 18. The table keeps each failing case, its severity, the fix that the design carries, and the test or run that covers it. Runs named ``signoff run`` are of ``signoff/yeltia.toml``, and figures are from the extracted layout unless a row says otherwise.
+The plan was reviewed before design work by reading and arithmetic, without simulation. A second review of the plan added two cases, a review of the first cut added cases 12 to 18, and a review of the second design, by one reviewer who read the specification and a description of the design and worked by arithmetic alone, added cases 19 to 22. The table keeps each failing case, its severity, the fix that the design carries, and the test or run that covers it. Runs named ``signoff run`` are of ``signoff/yeltia.toml``, and figures are from the extracted layout unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,23 @@ The plan was reviewed before design work by reading and arithmetic, without simu
      - would block thd
      - The sink stays at 3.0 mA at ss_cold, and the follower was widened to 3000 um instead.
      - ``thd`` at every corner.
+   * - 19
+     - The poly resistors and the MIM capacitors can sit at opposite corners. With high resistors, low capacitors and 85 C the 15 MHz transimpedance rises above the window, and with low resistors, high capacitors and 0 C it falls to its lower edge.
+     - blocks zt15_hg and zt15_lg at those corners
+     - None yet. The crossing configuration holds the eight corners of slow or fast transistors, both temperatures and opposite resistor and capacitor corners, where the extracted cell reads 85.68 and 79.66 dBohm. Six changes of the capacitors and the shunt are recorded in the design failure notes, and none leaves margin.
+     - ``signoff/yeltia_cross.toml``, rows listed in ``signoff/pending``.
+   * - 20
+     - The specification has the cascode hold the input Miller capacitance near twice Cgd. With the bleed the cascode carries only the load's current, the factor is 6 to 8, and Cgd1 of 0.42 pF adds 2.5 to 3.4 pF at the input instead of 0.84 pF, about 0.6 nArms of noise.
+     - departs from the specification's gain stage, costs noise margin
+     - Kept, because the load's headroom at 1.62 V needs the bleed. A wider cascode (800 um) was tried on the schematic and raised the factor to 8.3 at tt, because its own capacitance at the cascode node counts too. The noise rows are met with 10.06 nArms at ss_hot.
+     - ``miller_hg`` of the ``ac`` bench at every corner (5.98 to 7.81 on the extracted layout).
+   * - 21
+     - The PDK's transistor models have no gate resistance, so ``.noise`` leaves out the input device's gate poly. The review assumed fingers contacted at one end, 2.9 ohm and 18 percent more noise power.
+     - minor, silicon margin only
+     - Partly wrong. The drawn input fingers are contacted at both ends, which gives about 0.7 ohm and 4 percent more noise power, still absent from ``.noise``.
+     - Not covered by a run. The noise bench does not add the gate resistance.
+   * - 22
+     - In low gain the range switch's gate sits at vdd, so its 0.13 pF couples supply ripple onto ``in``, about 12 nA per mV at 15 MHz, five times the other supply paths.
+     - minor, no supply-rejection row
+     - None yet. An RC on the switch's gate would hold it to ground in the band.
+     - Not covered by a run. Supply rejection is not measured yet.

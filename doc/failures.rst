@@ -89,3 +89,38 @@ Generated devices drawn twice
 -----------------------------
 
 Running the layout script a second time in a folder that still held the first run's ``.mag`` files loaded the old cell back, and every generated device was drawn twice. DRC then found MIM-to-via spacing errors and LVS failed. ``make layout`` deletes the folder's ``.mag`` and GDS files before it draws.
+
+Transimpedance window at opposite resistor and capacitor corners (open)
+-----------------------------------------------------------------------
+
+The specification's corners move the poly resistors and the MIM capacitors together. The PDK also has corners that move them apart, and at slow transistors, high resistors, low capacitors and 85 C the extracted cell reads 85.68 dBohm in high gain and 79.66 dBohm in low gain, above 85.5 and 79.5. At fast transistors, low resistors, high capacitors and 0 C it reads 82.61 and 76.67 dBohm. The resistors alone span 2.8 dB over their corners and 0 to 85 C, and the capacitors move the 15 MHz roll-off and the loop's lift near 15 MHz by a further 0.1 to 0.2 dB at each end, so the 14 crossings span 3.08 dB in high gain against the 3.0 dB window. No centring fits it.
+
+The attempts below changed only the element values in the extracted netlist and the schematic (the output-side MIM side, the input-side one in proportion, and the shunt resistor's length), and were run with ``signoff sim`` of the ``ac`` and ``loop`` benches at the five corners and all 14 crossings. Figures are the high-gain spread, the high-gain bandwidth at the worst crossing, and the phase margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - High-gain transimpedance over corners and crossings
+     - Bandwidth and phase margin
+   * - MIM 11 um (smaller capacitors, less C in the roll-off)
+     - 83.16 to 86.49 dBohm (3.33 dB)
+     - 32.9 MHz, 51 deg, peaking 1.5 dB
+   * - MIM 11 um, shunt 19 um
+     - 83.15 to 86.37 dBohm (3.22 dB)
+     - 31.6 MHz, 53 deg
+   * - MIM 10 um, shunt 17 um
+     - 83.31 to 86.53 dBohm (3.22 dB)
+     - 32.1 MHz, 51 deg
+   * - shunt 19 um
+     - 82.58 to 85.54 dBohm (2.96 dB)
+     - 26.3 MHz, 63 deg
+   * - MIM 15 um, shunt 21 um
+     - 82.37 to 85.30 dBohm (2.93 dB)
+     - 24.9 MHz at the fast, high-resistor, 85 C, 1.62 V crossing, 65 deg
+   * - MIM 16 um
+     - 82.14 to 85.04 dBohm (2.90 dB)
+     - 23.3 MHz at that crossing, 67 deg
+
+Smaller capacitors let the loop's lift grow and vary more, and larger ones or a smaller shunt narrow the spread only by giving up the bandwidth at that crossing, so no value leaves more than about 0.03 dB of margin on both rows. The rows ``zt15_hg`` and ``zt15_lg`` of ``signoff/yeltia_cross.toml`` stay in ``signoff/pending`` with these figures. A fix needs damping that does not come from the feedback capacitors, or a loop gain that falls as the resistors rise.

@@ -62,18 +62,20 @@ The `thd` bench also prints the headroom at both ends of the swing. At ss_cold a
 
 ### Crossed corners
 
-`signoff/yeltia_cross.toml` holds the transimpedance, step, bandwidth, peaking and phase-margin rows at six crossings of the transistors against the opposite resistor and capacitor corner: ss with low resistors and capacitors at 1.62 V, 0 C and 85 C; ff with high resistors and capacitors at 1.98 V, 0 C and 85 C; and ff at 85 C and 1.62 V with both resistor corners. The limits are the specification's. Every row is met on the extracted layout, from `signoff run signoff/yeltia_cross.toml` at commit e857667.
+`signoff/yeltia_cross.toml` holds the transimpedance, step, bandwidth, peaking and phase-margin rows at 14 crossings. Six put the transistors against the opposite resistor and capacitor corner: ss with low resistors and capacitors at 1.62 V, 0 C and 85 C; ff with high resistors and capacitors at 1.98 V, 0 C and 85 C; and ff at 85 C and 1.62 V with both resistor corners. Eight put the poly resistors against the opposite MIM capacitor corner, with ss or ff transistors at 0 C and 85 C. The limits are the specification's. The figures come from `signoff run signoff/yeltia_cross.toml` on the extracted layout, at the commit that added the eight resistor-against-capacitor crossings.
 
-| Row | Least | Greatest | Worst crossing |
-|---|---|---|---|
-| Transimpedance at 15 MHz, high gain | 82.95 dBohm | 85.09 dBohm | ff, high R and C, 85 C, 1.62 V |
-| Transimpedance at 15 MHz, low gain | 76.99 dBohm | 79.20 dBohm | ff, high R and C, 85 C, 1.62 V |
-| Gain step at 15 MHz | 5.90 dB | 5.97 dB | ff, high R and C, 85 C, 1.62 V |
-| Upper -3 dB frequency, high gain | 27.7 MHz | 42.3 MHz | ff, high R and C, 85 C, 1.62 V |
-| Upper -3 dB frequency, low gain | 33.3 MHz | 56.1 MHz | ff, high R and C, 85 C, 1.62 V |
-| Peaking, high gain | 0.17 dB | 0.50 dB | ss, low R and C, 0 C |
-| Loop phase margin, high gain | 60.4 deg | 69.0 deg | ss, low R and C, 0 C |
-| Loop phase margin, low gain | 60.7 deg | 69.4 deg | ss, low R and C, 0 C |
+| Row | Least | Greatest | Worst crossing | Status |
+|---|---|---|---|---|
+| Transimpedance at 15 MHz, high gain | 82.61 dBohm | 85.68 dBohm | ss, high R, low C, 85 C | missed |
+| Transimpedance at 15 MHz, low gain | 76.67 dBohm | 79.66 dBohm | ss, high R, low C, 85 C | missed |
+| Gain step at 15 MHz | 5.90 dB | 6.03 dB | ff, high R and C, 85 C, 1.62 V | met |
+| Upper -3 dB frequency, high gain | 27.7 MHz | 42.3 MHz | ff, high R and C, 85 C, 1.62 V | met |
+| Upper -3 dB frequency, low gain | 33.3 MHz | 56.1 MHz | ff, high R and C, 85 C, 1.62 V | met |
+| Peaking, high gain | 0.17 dB | 0.50 dB | ss, low R and C, 0 C | met |
+| Loop phase margin, high gain | 60.4 deg | 69.0 deg | ss, low R and C, 0 C | met |
+| Loop phase margin, low gain | 60.7 deg | 69.4 deg | ss, low R and C, 0 C | met |
+
+With high resistors, low capacitors and 85 C the transimpedance rises above its window in both ranges (85.68 and 79.66 dBohm with ss transistors, 85.52 and 79.56 dBohm with ff), and with low resistors, high capacitors and 0 C it comes within 0.11 dB of the lower limit. The resistors alone span 2.8 dB over their corners and temperature, and the capacitors add 0.1 to 0.2 dB at each end, so the 14 crossings span 3.08 dB in high gain against the 3.0 dB window. Both rows stay in `signoff/pending`, and the attempts are in the design failure notes.
 
 ## Layout
 
@@ -122,7 +124,7 @@ make check    # pytest, then signoff run on every configuration in signoff/
 
 ## Sign-off
 
-yeltia needs the machine's `signoff` command, which runs the benches at every corner and over mismatch, checks the drawn cell, and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. The run of `signoff/yeltia.toml` today ends SIGNOFF OPEN, because the rows in `signoff/pending` are still open. The crossing and layout configurations end SIGNOFF PASS.
+yeltia needs the machine's `signoff` command, which runs the benches at every corner and over mismatch, checks the drawn cell, and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. The runs of `signoff/yeltia.toml` and `signoff/yeltia_cross.toml` today end SIGNOFF OPEN, because the rows in `signoff/pending` are still open. The layout configuration ends SIGNOFF PASS.
 
 ## Repository
 
