@@ -3,12 +3,12 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := yeltia_bias yeltia_gain yeltia_buffer yeltia_feedback
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-BENCHES := ac noise loop thd function startup fbnet
+BENCHES := ac noise loop thd function startup fbnet op psrr overload model
 CONFIG := signoff/yeltia.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SOURCES := $(wildcard layout/*.tcl)
 
-.PHONY: all netlists layout extract picture benches check test signoff clean
+.PHONY: all netlists layout extract picture benches check test signoff thd-sweep datasheet clean
 
 all: netlists extract benches
 
@@ -73,6 +73,14 @@ signoff: netlists extract
 	done
 
 check: test signoff
+
+# THD against the echo's amplitude at three corners, too long for CI; recorded in doc/thd_sweep.csv
+thd-sweep: netlists extract
+	@python3 doc/datasheet.py thd-sweep
+
+# the datasheet's tables and plots, from the last signoff run of signoff/yeltia.toml and the sweep
+datasheet: picture
+	@python3 doc/datasheet.py tables plots
 
 clean:
 	rm -rf build spec

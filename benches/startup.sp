@@ -30,5 +30,11 @@ let outside = abs(icore - idd_final) gt 0.02*idd_final
 let settle = vecmax(time*outside) - ramp
 let settle_us = max(settle, 0)*1e6
 print settle_us idd_ma
+* the waveform, for the datasheet
+set wr_singlescale
+set wr_vecnames
+let vsupply = v(vdd)
+let icore_ma = icore*1000
+wrdata startup.txt vsupply icore_ma
 .endc
 .end

@@ -1,7 +1,9 @@
 yeltia distortion
 .include $ROOT/spice/yeltia.spice
 .param highgain=1
-.param iamp={25e-6 - 12.5e-6*highgain}
+* scale = 1 is full scale; the amplitude sweep of make thd-sweep sets others
+.param scale=1
+.param iamp={scale*(25e-6 - 12.5e-6*highgain)}
 .csparam supply = {vdd}
 
 vsup vdd 0 {vdd}

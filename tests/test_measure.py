@@ -584,3 +584,45 @@ def test_command_fails_when_not_measurable(tmp_path, command, make, target, mess
 
 def test_command_without_dir_fails():
     fails(run("ac"), "SIGNOFF_DIR")
+
+
+# overload recovery: a level, a burst, then an exponential return
+
+def overload_trace(tau=50e-9, level=0.56, kick=0.2):
+    from yeltia.measure import OVERLOAD_END
+    t = np.linspace(0, 2e-6, 20001)
+    v = np.full_like(t, level)
+    burst = (t >= 0.2e-6) & (t < OVERLOAD_END)
+    v[burst] += 0.3 * np.sin(2 * np.pi * 15e6 * t[burst])
+    after = t >= OVERLOAD_END
+    v[after] += kick * np.exp(-(t[after] - OVERLOAD_END) / tau)
+    return t, v
+
+
+def test_recovery_of_an_exponential():
+    from yeltia.measure import OVERLOAD_END, OVERLOAD_QUIET, recovery_time
+    t, v = overload_trace()
+    got = recovery_time(t, v, OVERLOAD_END, 3.9e-3, OVERLOAD_QUIET)
+    assert got == pytest.approx(50e-9 * np.log(0.2 / 3.9e-3), rel=0.01)
+
+
+def test_recovery_never_reached_fails():
+    from yeltia.measure import OVERLOAD_END, OVERLOAD_QUIET, recovery_time
+    t, v = overload_trace(tau=10e-6)
+    with pytest.raises(MeasureError, match="still"):
+        recovery_time(t, v, OVERLOAD_END, 3.9e-3, OVERLOAD_QUIET)
+
+
+def test_overload_command(tmp_path):
+    t, v = overload_trace()
+    for r in ("hg", "lg"):
+        (tmp_path / f"overload_{r}.txt").write_text(
+            "time vout\n" + "".join(f"{a:.9e} {b:.9e}\n" for a, b in zip(t, v)))
+    got = figures(run("overload", "--dir", tmp_path))
+    assert got["recovery_hg_ns"] == pytest.approx(50 * np.log(0.2 / 3.9e-3), rel=0.01)
+
+
+def test_overload_command_garbled_fails(tmp_path):
+    (tmp_path / "overload_hg.txt").write_text("time vout\n0 0.5\n1e-9 x\n")
+    (tmp_path / "overload_lg.txt").write_text("time vout\n")
+    assert run("overload", "--dir", tmp_path).returncode != 0

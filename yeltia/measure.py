@@ -251,6 +251,22 @@ def thd_db(time, signal, f0, cycles, points_per_period=128):
     return float(10 * np.log10(harmonics / fund))
 
 
+def recovery_time(time, signal, t_end, tolerance, t_quiet):
+    """Time after T_END until SIGNAL stays within TOLERANCE of its level over the T_QUIET before
+    the overload; an output that has not recovered by the end of the record fails."""
+    before = (time >= t_quiet[0]) & (time <= t_quiet[1])
+    if np.count_nonzero(before) < MIN_ROWS:
+        raise MeasureError(f"{np.count_nonzero(before)} points before the overload")
+    if not time[0] <= t_end < time[-1]:
+        raise MeasureError(f"overload end {t_end:g} s outside the record")
+    level = float(np.mean(signal[before]))
+    after = time >= t_end
+    outside = np.flatnonzero(np.abs(signal[after] - level) > tolerance)
+    if outside.size and outside[-1] == np.count_nonzero(after) - 1:
+        raise MeasureError(f"the output is still {abs(signal[-1] - level):g} off its level at the end")
+    return float(time[after][outside[-1] + 1] - t_end) if outside.size else 0.0
+
+
 def amplitude_pp(time, signal, t_start, t_stop):
     if not time[0] <= t_start < t_stop <= time[-1]:
         raise MeasureError(f"window {t_start:g} to {t_stop:g} s outside the record ({time[0]:g} to {time[-1]:g} s)")
@@ -277,6 +293,7 @@ def _noise(on, args):
     poly = np.sqrt(sum(parts.get(key, 0.0) ** 2 for key in FEEDBACK_PARTS))
     largest = sorted(parts.items(), key=lambda item: -item[1])[:NOISE_PARTS_LISTED]
     return ([(f"in_{r}_narms", on(f"noise_{r}", integrated_noise) * 1e9) for r in RANGES]
+            + [(f"in15_{r}_pa_rthz", on(f"noise_{r}", value_at, F_MID) * 1e12) for r in RANGES]
             + [("rfb_hg_narms", poly * 1e9)]
             + [(f"part_{key}_narms", value * 1e9) for key, value in largest])
 
@@ -288,11 +305,23 @@ def _thd(on, args):
             + [(f"vout_{r}_mvpp", on(f"thd_{r}", vpp) * 1e3) for r in RANGES])
 
 
+# overload bench: ten cycles from 0.2 us, recovered within 1 percent of the 390 mVpp full scale
+OVERLOAD_END = 0.2e-6 + 10 / F_MID
+OVERLOAD_TOLERANCE = 3.9e-3
+OVERLOAD_QUIET = (0.1e-6, 0.2e-6)
+
+
+def _overload(on, args):
+    return [(f"recovery_{r}_ns", on(f"overload_{r}", recovery_time, OVERLOAD_END, OVERLOAD_TOLERANCE,
+                                    OVERLOAD_QUIET) * 1e9) for r in RANGES]
+
+
 # tables and their columns, 'name = number' lists, figures
 COMMANDS = {
     "ac": (("ac_hg", "ac_lg", "ac_hg_nom", "ac_lg_nom"), ("frequency", "zt"), (), _ac),
     "noise": (("noise_hg", "noise_lg"), ("frequency", "inoise_spectrum"), ("noise_parts_hg",), _noise),
     "thd": (("thd_hg", "thd_lg"), ("time", "vout"), (), _thd),
+    "overload": (("overload_hg", "overload_lg"), ("time", "vout"), (), _overload),
 }
 
 
