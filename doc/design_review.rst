@@ -35,8 +35,8 @@ The plan was reviewed before design work by reading and arithmetic, without simu
    * - 5
      - Loop and model benches that wire the leaf blocks themselves cannot run on a flat extracted netlist.
      - blocks pm on the layout
-     - The feedback network's output end is the top-level pin ``fb``, joined to ``out`` by every user; Tian's probe sits between ``out`` and ``fb``.
-     - ``loop`` bench on the top cell.
+     - The feedback network's output end is the top-level pin ``fb``, joined to ``out`` by every user; Tian's probe sits between ``out`` and ``fb``. The model bench opens the loop at ``fb`` and reads the labelled nets ``in``, ``gn``, ``out``, ``fb``, ``vbp``, ``vbb`` and ``vcas`` of a copy of the cell whose labelled nets are made ports; it names no device.
+     - ``loop`` bench on the top cell; ``model`` bench of ``signoff run`` at c150e0a on the extracted cell at every corner, with ``model_zt15`` met (0.062 dB at worst).
    * - 6
      - A signed mismatch shift of -0.5 dB would meet a lone maximum of 0.3 dB.
      - minor

@@ -124,3 +124,10 @@ The attempts below changed only the element values in the extracted netlist and 
      - 23.3 MHz at that crossing, 67 deg
 
 Smaller capacitors let the loop's lift grow and vary more, and larger ones or a smaller shunt narrow the spread only by giving up the bandwidth at that crossing, so no value leaves more than about 0.03 dB of margin on both rows. The rows ``zt15_hg`` and ``zt15_lg`` of ``signoff/yeltia_cross.toml`` stay in ``signoff/pending`` with these figures. A fix needs damping that does not come from the feedback capacitors, or a loop gain that falls as the resistors rise.
+
+Model a decibel high
+--------------------
+
+The first model gave the gain node its resistance, its capacitance and one series RC, fitted to the gain node's admittance on the extracted cell at tt. The fit missed by up to 96 percent, with a resistance of 6e11 ohm, and the model read 85.21 dBohm at 15 MHz in high gain against the transistors' 84.19, an error of 1.0 dB against the 0.5 dB limit. Two causes were read from the admittance over frequency: it held 83 pF at 100 kHz, where the swing that the load's gate-drain capacitance puts on ``vbp`` comes back as load current, and its conductance turned negative above 150 MHz, the follower's input with its load. The follower's gate-source capacitance, measured at ``gn`` with ``out`` driven, now joins ``gn`` to ``out`` in the equations, and the gain node's own admittance carries a second series RC for the load's gate line, fitted by Sanathanan and Koerner's iteration of Levy's method; the fit's worst error is 0.25 percent. The error fell to -0.10 dB in high gain.
+
+The model's noise then read 9.31 nArms against the transistors' 8.71. The gain node's noise reached the input through the model's constant input capacitance, but 14 fF carries the gain node's swing back to the input through the cascode's finite gain, which the input's measured admittance had counted as its own. That coupling now stands between ``gn`` and ``in``, and the input's own admittance is a flat 26.0 pF from 3 to 200 MHz. With the cascode node's delay on the input device's current, read from the transconductance's phase, the error at tt is -0.049 dB in high gain and 0.004 dB in low gain, and the noise reads 8.99 against 8.71 nArms. The rest of the noise gap is the input device's noise entering the cascode node rather than the gain node, which the model leaves out and the datasheet says so.

@@ -25,7 +25,7 @@ The output DC level equals the input DC level, which is the input device's gate-
 
 ## Results
 
-Every figure below comes from `signoff run signoff/yeltia.toml` at commit e857667, on the extracted layout: the drawn cell `yeltia`, extracted by Magic with its wiring capacitance and simulated with its parallel fingers merged. Typical is tt at 1.8 V and 27 C. The worst case is taken over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the mismatch rows, over 40 samples at ss_cold and at ss_hot.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every characteristic over the corners with its source, the curves and the model. Every figure below comes from `signoff run signoff/yeltia.toml` at commit c150e0a, which ended SIGNOFF PASS, on the extracted layout: the drawn cell `yeltia`, extracted by Magic with its wiring capacitance and simulated with its parallel fingers merged. Typical is tt at 1.8 V and 27 C. The worst case is taken over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, for the mismatch rows, over 40 samples at ss_cold and at ss_hot.
 
 | Row | Limit | Typical | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -52,11 +52,19 @@ Every figure below comes from `signoff run signoff/yeltia.toml` at commit e85766
 | Echo of 50 uApp from power-up, low gain | 333 to 471 mVpp | 406 | 456 | ss_hot | extracted | met |
 | Supply current settled after the ramp | at most 10 us | 3.9 | 4.7 | ss_cold, 0.1 us ramp | extracted | met |
 | Supply current once started | at least 2 mA | 6.46 | 5.11 | ss_cold | extracted | met |
-| Model error on 15 MHz transimpedance | at most 0.5 dB | | | | | not built |
+| Model error on 15 MHz transimpedance, worse range | at most 0.5 dB | 0.049 | 0.062 | ss_hot | model against extracted | met |
+| Model's upper -3 dB frequency, high gain (project row) | at least 25 MHz | 36.3 | 29.3 | ss_hot | model | met |
+| Model's SNR at the 18.7 nApp minimum echo, high gain | stretch, no limit | -2.7 dB | -3.9 dB | ss_hot | model | printed |
+| Model's SNR at the 18.7 nApp minimum echo, low gain | stretch, no limit | -3.5 dB | -4.6 dB | ss_hot | model | printed |
+| Model's yield of 1000 samples at 1.62 V | stretch, no limit | | 100 % | ss_cold and ss_hot | model | printed |
 
-The stretch rows are printed and gate nothing. The noise stretch row (12 nArms) is met at every corner, with 10.06 nArms at ss_hot. The power stretch row (8 mW) is missed, with 11.60 and 11.63 mW at typical. The model's SNR and yield rows are not built yet.
+The stretch rows are printed and gate nothing. The noise stretch row (12 nArms) is met at every corner, with 10.06 nArms at ss_hot. The power stretch row (8 mW) is missed, with 11.60 and 11.63 mW at typical. The SNR of one minimum echo is negative in both ranges: 18.7 nApp is 6.6 nArms against 8.7 to 10.1 nArms of band noise, and it would be -7.7 dB at the specification's 16 nArms.
 
-Three rows of the project's own guard the feedback network. The capacitance across the output-side unit at 15 MHz reads 381 fF at typical and 336 to 428 fF over the corners, against 300 to 500 fF, which a capacitor across each segment instead of each unit would miss by two orders of magnitude. The range switch reads 21 ohm at typical and 46 ohm at ss_hot, against 50 ohm. These two come from the feedback network's schematic, because the drawn cell is the whole amplifier. The feedback resistors' share of the input noise reads 4.00 nArms at typical on the extracted layout, against at least 3 nArms, which shows that the poly resistor models make noise.
+The model, `yeltia/model.py`, is the amplifier as Kirchhoff's law at `in`, `gn` and `out`: the input device's transconductance, the gain node's admittance, the follower, the feedback network and two couplings, with the noise of the gain stage, the bias lines and the feedback network. The `model` bench (`python3 -m yeltia.blocks`) measures every parameter at the corner on the extracted cell, with the loop opened at `fb` and the blocks driven and read at labelled nets only, and compares the model with the closed loop of the same netlist at 15 MHz. Its error is -0.062 to -0.033 dB in high gain and 0.003 to 0.008 dB in low gain over the five corners. At 1.62 V it draws 1000 samples from 20 mismatch runs of the blocks and judges them against every binding row that it computes; all 1000 pass at ss_cold and at ss_hot. Its bandwidth, peaking, phase margin and noise stand beside the transistors' in the datasheet. The model uses numpy only: the specification names scipy as well, and nothing here needs it.
+
+Rows of the project's own guard the feedback network and the model, and seven stretch rows with no limit print the datasheet's further figures at every corner: the output DC level, the supply current in each range, supply ripple at 15 MHz referred to the input, and the recovery after four times full scale. Three rows guard the feedback network. The capacitance across the output-side unit at 15 MHz reads 381 fF at typical and 336 to 428 fF over the corners, against 300 to 500 fF, which a capacitor across each segment instead of each unit would miss by two orders of magnitude. The range switch reads 21 ohm at typical and 46 ohm at ss_hot, against 50 ohm. These two come from the feedback network's schematic, because the drawn cell is the whole amplifier. The feedback resistors' share of the input noise reads 4.00 nArms at typical on the extracted layout, against at least 3 nArms, which shows that the poly resistor models make noise. The model's high-gain bandwidth is held to the specification's 25 MHz by a row of its own.
+
+Two planted circuit faults are caught. `tests/faults/segment_caps.patch` puts a capacitor across every feedback segment, and `fb_cap_lg` fails. `tests/faults/cascode_gate.patch` ties the cascode's gate to the supply, in the top level and in its drawing alike, so the drawn cell is built, matched and extracted again; the model's high-gain bandwidth then falls to about 12 MHz at tt, and `model_bw_hg` fails.
 
 The `thd` bench also prints the headroom at both ends of the swing. At ss_cold and 1.62 V the gain node peaks at 1.426 V, which leaves the load 0.194 V, and the output's least level is 0.370 V, the sink's least drain-source voltage. At ff_hot, where the output sits lowest, the sink keeps 0.345 V.
 
@@ -111,20 +119,24 @@ yeltia has no clocked or synthesised logic. GAIN is a static pin, buffered and i
 
 ## Use
 
-You need the SKY130 PDK in `$PDK_ROOT`, xschem, ngspice 45, Magic, netgen, KLayout, Python 3 with numpy and pytest, and the sign-off command `signoff`.
+You need the SKY130 PDK in `$PDK_ROOT`, xschem, ngspice 45, Magic, netgen, KLayout, Python 3 with numpy, pytest and matplotlib (for the plots), and the sign-off command `signoff`.
 
 ```
 make          # netlists, layout, extraction, then every bench at typical
 make layout   # build/layout/yeltia.gds
 make picture  # doc/layout.png, generated from the GDS by layout/picture.py
 make check    # pytest, then signoff run on every configuration in signoff/
+make thd-sweep  # THD against amplitude at three corners, recorded in doc/thd_sweep.csv
+make datasheet  # doc/characteristics.rst, doc/model_corners.rst and doc/plots/, from the last run
 ```
+
+`make thd-sweep` and `make datasheet` are too long or too late for CI and are run by hand after `make check`; `doc/datasheet.py` generates their files, and each file says so and names its run.
 
 `make check` is the project's test command and what CI runs through `.ci/run`. Netlists, the layout and run folders go to `build/`.
 
 ## Sign-off
 
-yeltia needs the machine's `signoff` command, which runs the benches at every corner and over mismatch, checks the drawn cell, and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. The runs of `signoff/yeltia.toml` and `signoff/yeltia_cross.toml` today end SIGNOFF OPEN, because the rows in `signoff/pending` are still open. The layout configuration ends SIGNOFF PASS.
+yeltia needs the machine's `signoff` command, which runs the benches at every corner and over mismatch, checks the drawn cell, and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. The runs of `signoff/yeltia.toml` and of the layout configuration end SIGNOFF PASS. The run of `signoff/yeltia_cross.toml` ends SIGNOFF OPEN, because its two transimpedance rows in `signoff/pending` are still open, so no release can be cut.
 
 ## Repository
 
@@ -134,7 +146,7 @@ yeltia needs the machine's `signoff` command, which runs the benches at every co
 | `spice/` | `yeltia.spice`, the top level with the estimated wire loads used by the leaf benches |
 | `layout/` | the Magic scripts of the drawn cell and the script of its picture |
 | `benches/` | one ngspice deck per bench |
-| `yeltia/` | `measure.py`, the bench measurements for noise, THD and the AC figures, and `merge.py`, the finger merge |
+| `yeltia/` | `model.py`, the model; `blocks.py`, the model bench; `measure.py`, the bench measurements; `merge.py`, the finger merge |
 | `signoff/` | the locked limits, `yeltia.toml`, `yeltia_cross.toml`, `yeltia_layout.toml` and `pending` |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failure notes and the layout picture |
+| `doc/` | the datasheet and its generator `datasheet.py` with its generated tables, plots and THD sweep; the design review table; the design failure notes; the layout picture |
