@@ -64,7 +64,7 @@ The model, `yeltia/model.py`, is the amplifier as Kirchhoff's law at `in`, `gn` 
 
 Rows of the project's own guard the feedback network and the model, and seven stretch rows with no limit print the datasheet's further figures at every corner: the output DC level, the supply current in each range, supply ripple at 15 MHz referred to the input, and the recovery after four times full scale. Three rows guard the feedback network. The capacitance across the output-side unit at 15 MHz reads 381 fF at typical and 336 to 428 fF over the corners, against 300 to 500 fF, which a capacitor across each segment instead of each unit would miss by two orders of magnitude. The range switch reads 21 ohm at typical and 46 ohm at ss_hot, against 50 ohm. These two come from the feedback network's schematic, because the drawn cell is the whole amplifier. The feedback resistors' share of the input noise reads 4.00 nArms at typical on the extracted layout, against at least 3 nArms, which shows that the poly resistor models make noise. The model's high-gain bandwidth is held to the specification's 25 MHz by a row of its own.
 
-Two planted circuit faults are caught. `tests/faults/segment_caps.patch` puts a capacitor across every feedback segment, and `fb_cap_lg` fails. `tests/faults/cascode_gate.patch` ties the cascode's gate to the supply, in the top level and in its drawing alike, so the drawn cell is built, matched and extracted again; the model's high-gain bandwidth then falls to about 12 MHz at tt, and `model_bw_hg` fails.
+Two planted circuit faults are caught. `tests/faults/segment_caps.patch` puts a capacitor across every feedback segment, and `fb_cap_lg` fails. `tests/faults/cascode_gate.patch` ties the cascode's gate to the supply, in the top level and in its drawing alike, so the drawn cell is built, matched and extracted again; the model's high-gain bandwidth then falls to 12.1 MHz at tt and 9.8 to 10.5 MHz at the fast corners, and `model_bw_hg` fails. At the slow corners the 1.62 V supply lies near the cascode's own bias, and the bandwidth reads 28.3 to 30.8 MHz. These figures are from the faults check of `signoff run signoff/yeltia.toml --release` at cacbc80, where the transistors' own bandwidth in the same runs differs from the model's by at most 0.35 MHz.
 
 The `thd` bench also prints the headroom at both ends of the swing. At ss_cold and 1.62 V the gain node peaks at 1.426 V, which leaves the load 0.194 V, and the output's least level is 0.370 V, the sink's least drain-source voltage. At ff_hot, where the output sits lowest, the sink keeps 0.345 V.
 
