@@ -395,10 +395,13 @@ def corner_parameters(directory, temp_c, with_noise=True):
         worst = max(worst, fit)
         if with_noise:
             params[r]["noise_gn"] = noise_at_gain_node(runs[r])
-    rswitch = switch_resistance(params)
-    if not rswitch > 0:
-        raise BlockError(f"the range switch's resistance reads {rswitch:g} ohm")
-    params["lg"]["rswitch"] = rswitch
+    if with_noise:
+        # only the noise needs the switch; in a mismatch sample the difference of the two ranges'
+        # resistances carries the segments' mismatch, as large as the switch itself
+        rswitch = switch_resistance(params)
+        if not rswitch > 0:
+            raise BlockError(f"the range switch's resistance reads {rswitch:g} ohm")
+        params["lg"]["rswitch"] = rswitch
     return runs, params, worst
 
 
