@@ -4,7 +4,7 @@ yeltia function from power-up
 vsup vdd 0 pwl(0 0 1u {vdd})
 vgain gsrc 0 pwl(0 0 1u {vdd} 9u {vdd} 9.001u 0)
 rgain gsrc gain 1k
-xdut vdd 0 in out out gain yeltia
+xdut vdd vdd 0 0 in out out gain yeltia
 
 * echo bursts of 10 cycles at 15 MHz, 25 uApp in high gain and 50 uApp in low gain
 ccmut in 0 20.7p

@@ -9,7 +9,7 @@ yeltia overload recovery
 vsup vdd 0 {vdd}
 vgain gsrc 0 dc {highgain*vdd}
 rgain gsrc gain 1k
-xdut vdd 0 in out out gain yeltia
+xdut vdd vdd 0 0 in out out gain yeltia
 
 ccmut in 0 20.7p
 * a burst: the second sine, a whole number of cycles later, cancels the first

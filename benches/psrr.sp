@@ -3,9 +3,11 @@ yeltia supply rejection
 .param highgain=1
 
 vsup vdd 0 dc {vdd} ac 0
+vsupo vddo 0 dc {vdd} ac 0
+vreto vsso 0 dc 0 ac 0
 vgain gsrc 0 dc {highgain*vdd}
 rgain gsrc gain 1k
-xdut vdd 0 in out out gain yeltia
+xdut vdd vddo 0 vsso in out out gain yeltia
 
 ccmut in 0 20.7p
 iecho 0 in dc 0 ac 0
@@ -16,35 +18,42 @@ rload ol2 0 200
 cload ol2 0 15p
 
 .control
-* ripple on the supply to the output, then the transimpedance, in each range
-* the supply's own input-referred current is the first over the second
-alter vsup ac=1
-alter iecho ac=0
-ac dec 20 1meg 100meg
-meas ac sup_hg find vm(out) at=15meg
-set supply_hg = $curplot
-alter vsup ac=0
-alter iecho ac=1
-ac dec 20 1meg 100meg
-meas ac zt_hg find vm(out) at=15meg
-let sup = {$supply_hg}.sup_hg
-let psr_hg_db = 20*log10(sup)
-let psr_in_hg_na_per_mv = sup/zt_hg*1e6
-print psr_hg_db psr_in_hg_na_per_mv
-alterparam highgain=0
-reset
-alter vsup ac=1
-alter iecho ac=0
-ac dec 20 1meg 100meg
-meas ac sup_lg find vm(out) at=15meg
-set supply_lg = $curplot
-alter vsup ac=0
-alter iecho ac=1
-ac dec 20 1meg 100meg
-meas ac zt_lg find vm(out) at=15meg
-let sup = {$supply_lg}.sup_lg
-let psr_lg_db = 20*log10(sup)
-let psr_in_lg_na_per_mv = sup/zt_lg*1e6
-print psr_lg_db psr_in_lg_na_per_mv
+* ripple on each supply pin to the output, then the transimpedance, in each range
+foreach level 1 0
+  set range = lg
+  if $level = 1
+    set range = hg
+  end
+  alterparam highgain=$level
+  reset
+
+  alter vsup ac=1
+  ac lin 1 15meg 15meg
+  let ripple_vdd = mag(v(out))
+  set ripple_vdd = "$&ripple_vdd"
+  alter vsup ac=0
+  alter vsupo ac=1
+  ac lin 1 15meg 15meg
+  let ripple_vddo = mag(v(out))
+  set ripple_vddo = "$&ripple_vddo"
+  alter vsupo ac=0
+  alter vreto ac=1
+  ac lin 1 15meg 15meg
+  let ripple_vsso = mag(v(out))
+  set ripple_vsso = "$&ripple_vsso"
+  alter vreto ac=0
+  alter iecho ac=1
+  ac lin 1 15meg 15meg
+  let zt = mag(v(out))
+  set zt = "$&zt"
+  alter iecho ac=0
+
+  * dB at out, and vdd's ripple referred to the input
+  let psr_vdd_{$range}_db = 20*log10($ripple_vdd)
+  let psr_vddo_{$range}_db = 20*log10($ripple_vddo)
+  let psr_vsso_{$range}_db = 20*log10($ripple_vsso)
+  let psr_in_{$range}_na_per_mv = $ripple_vdd/$zt*1e6
+  print psr_vdd_{$range}_db psr_vddo_{$range}_db psr_vsso_{$range}_db psr_in_{$range}_na_per_mv
+end
 .endc
 .end

@@ -4,7 +4,7 @@ yeltia start-up
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 vgain gsrc 0 pwl(0 0 {tramp} {vdd})
 rgain gsrc gain 1k
-xdut vdd 0 in out out gain yeltia
+xdut vdd vdd 0 0 in out out gain yeltia
 
 ccmut in 0 20.7p
 iecho 0 in dc 0

@@ -9,7 +9,7 @@ yeltia distortion
 vsup vdd 0 {vdd}
 vgain gsrc 0 dc {highgain*vdd}
 rgain gsrc gain 1k
-xdut vdd 0 in out out gain yeltia
+xdut vdd vdd 0 0 in out out gain yeltia
 
 ccmut in 0 20.7p
 iecho 0 in dc 0 sin(0 {iamp} 15meg)

@@ -131,3 +131,47 @@ Model a decibel high
 The first model gave the gain node its resistance, its capacitance and one series RC, fitted to the gain node's admittance on the extracted cell at tt. The fit missed by up to 96 percent, with a resistance of 6e11 ohm, and the model read 85.21 dBohm at 15 MHz in high gain against the transistors' 84.19, an error of 1.0 dB against the 0.5 dB limit. Two causes were read from the admittance over frequency: it held 83 pF at 100 kHz, where the swing that the load's gate-drain capacitance puts on ``vbp`` comes back as load current, and its conductance turned negative above 150 MHz, the follower's input with its load. The follower's gate-source capacitance, measured at ``gn`` with ``out`` driven, now joins ``gn`` to ``out`` in the equations, and the gain node's own admittance carries a second series RC for the load's gate line, fitted by Sanathanan and Koerner's iteration of Levy's method; the fit's worst error is 0.25 percent. The error fell to -0.10 dB in high gain.
 
 The model's noise then read 9.31 nArms against the transistors' 8.71. The gain node's noise reached the input through the model's constant input capacitance, but 14 fF carries the gain node's swing back to the input through the cascode's finite gain, which the input's measured admittance had counted as its own. That coupling now stands between ``gn`` and ``in``, and the input's own admittance is a flat 26.0 pF from 3 to 200 MHz. With the cascode node's delay on the input device's current, read from the transconductance's phase, the error at tt is -0.049 dB in high gain and 0.004 dB in low gain, and the noise reads 8.99 against 8.71 nArms. The rest of the noise gap is the input device's noise entering the cascode node rather than the gain node, which the model leaves out and the datasheet says so.
+
+Supply rejection and a neighbour's pickup
+-----------------------------------------
+
+The supply-rejection rows hold the ripple at ``out`` to 20 dB below the ripple on ``vdd``, ``vddo`` and ``vsso`` at 15 MHz, and the neighbour row holds a silent channel's output 50 dB below a driven neighbour's on one supply feed, with the transducers returned to the board's ground. Five designs were run on the schematic. Figures are the worst corner's that was run, in high gain, where every miss lies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Design
+     - ``vdd``
+     - ``vddo``
+     - ``vsso``
+     - Neighbour
+   * - 1. Follower and sink on ``vddo`` and ``vsso``, sink gate on ``vbn`` (referred to ``vss``), run at tt only
+     - -19.8 dB, tt
+     - -21.7 dB, tt
+     - -14.8 dB, tt
+     - not run
+   * - 2. As 1, with the sink's gate filtered to ``vsso`` and an RC on the range switch's gate
+     - -16.1 dB, ss_hot
+     - -20.0 dB, ss_cold
+     - -25.9 dB, ss_cold
+     - -47.2 dB, ss_hot
+   * - 3. As 2, with the load at W 1200 and L 0.5 um (its reference alike)
+     - -15.7 dB, ss_hot
+     - -20.6 dB, ss_cold
+     - -26.7 dB, ss_cold
+     - -48.8 dB, ss_hot
+   * - 4. As 2, with the load at W 1200 and L 1 um
+     - -19.0 dB, ss_hot
+     - -20.4 dB, ss_cold
+     - -27.0 dB, ss_cold
+     - -49.8 dB, ss_hot
+   * - 5. As 2, with the load at W 800 and L 1 um
+     - -19.9 dB, ss_hot
+     - not run
+     - not run
+     - -50.8 dB, ss_hot
+
+The sink's gate-source voltage first followed the ripple on ``vsso``, because ``vbn`` comes from a diode on ``vss``. The sink then modulated the output current directly and ``vsso`` read -14.8 dB at tt. A 50 kohm resistor into an 8 pF MOS capacitor to ``vsso`` now makes the gate follow ``vsso`` above 400 kHz. The range switch's gate sat at ``vdd`` in low gain and carried 11.8 nA per mV of ripple onto ``in``, and a 50 kohm and 2 pF filter brought that share to 1.1 nA per mV.
+
+The ``vdd`` and neighbour rows stay short in high gain for one reason. The gain node swings 0.3 to 0.45 Vpp at full scale, and about 1 pF of the load's drain junction joins it to ``vdd``, with 0.1 pF of the bleed's drain, through the cascode. The follower's 0.7 pF of gate-drain capacitance joins it to ``vddo``. With ``vdd`` held still, a split-supply trial at ss_hot read 5.5 nA per mV of input-referred ripple from the load's supply alone and 2.3 from the bleed's alone. In the neighbour bench these couplings pull the driven channel's gain-node current through the ``vss`` feed, which moves the silent channel's ``vss`` by 43 to 52 uVpp. Across the silent channel's 20.7 pF that is an input current of about 0.1 uApp. A narrower load halves its junction but raises its saturation voltage at ss_cold. At W 800 the neighbour row is met by 0.8 dB, while ``vdd`` still misses at ss_hot. THD at ss_cold falls from -32.5 to -31.2 dB on the schematic, and its worst mismatch sample falls to -30.5 dB against the specification's -30 dB. Design 2 is kept, because the binding THD rows need that margin more than the new rows need the extra decibel or two. A fix needs the gain node's swing kept off the supplies, for example by a follower whose drain is bootstrapped to its source or by an output stage that loads the gain node less. The rows ``psr_vdd_hg`` and ``xtalk_hg`` stay in ``signoff/pending`` with the extracted figures below.

@@ -1,7 +1,7 @@
 # yeltia layout
 
 set here [file dirname [file normalize [info script]]]
-foreach block {helpers bias gain buffer feedback} {
+foreach block {helpers bias gain buffer feedback rails} {
     source [file join $here $block.tcl]
 }
 
@@ -54,29 +54,64 @@ proc label_on {name layer x1 y1 x2 y2 {port 0}} {
 load yeltia -force
 
 # Place blocks
-# Channel 1 above the bias block carries the bias lines and the supplies, channel 2 the
-# feedback network's supplies. The left channel holds in, the right one the supply risers.
+# The channel above the bias block carries the bias lines, the left channel holds in.
 set left 10.0
 set bias [yeltia_bias $left 0.0]
 set top_bias [lindex [dict get $bias bbox] 3]
-set y_row [expr {$top_bias + 22.0}]
+set y_row [expr {$top_bias + 14.0}]
 set gain [yeltia_gain $left $y_row]
 set buffer [yeltia_buffer [expr {$left + 178.0}] $y_row]
 set top_row [expr {max([lindex [dict get $gain bbox] 3], [lindex [dict get $buffer bbox] 3])}]
-set y_feedback [expr {$top_row + 12.0}]
+set y_feedback [expr {$top_row + 3.0}]
 set feedback [yeltia_feedback $left $y_feedback]
-set right [expr {max([lindex [dict get $bias bbox] 2], [lindex [dict get $feedback bbox] 2]) + 3.0}]
+set width [expr {max([lindex [dict get $bias bbox] 2], [lindex [dict get $feedback bbox] 2]) + 2.0}]
 puts "yeltia: blocks placed, bias to $top_bias um, gain and buffer from $y_row um, feedback from $y_feedback um"
 
-# Assign channel 1 tracks, bottom up
-set t 1.0
-foreach {net width} {vss 3.0 vdd 3.0 vcas 2.0 vbp 2.0 vbb 2.0 vbn 2.0} {
-    set tracks($net) [list [expr {$top_bias + $t}] [expr {$top_bias + $t + $width}]]
-    set t [expr {$t + $width + 1.0}]
+# Draw the supply straps across the cell, bottom up
+# vss ends just above the gain stage's vss tracks, and vdd covers its vdd tracks, its
+# decoupling capacitor and the feedback network's supply pads.
+set split [expr {[lindex [pin $gain vss] 4] + 0.5}]
+rails::strap vsso 0.0 0.0 $width 8.0 right
+rails::strap vddo 0.0 10.0 $width 20.0 right
+rails::strap vss 0.0 22.0 $width $split left
+rails::strap vdd 0.0 [expr {$split + 2.0}] $width [expr {[lindex [pin $feedback vdd] 4] + 0.8}] left
+
+# Draw pads on the bias block's supply pins
+# The pads stay short, because their squares from the cuts to the pin count in the rails.
+lassign [pin $bias vdd] layer x1 y1 x2 y2
+set bias_vdd_pad [list metal3 [expr {$x1 - 6.0}] $y2 [expr {$x2 + 5.5}] [expr {$y2 + 4.1}]]
+lassign [pin $bias vss] layer x1 y1 x2 y2
+set bias_vss_pad [list metal3 [expr {$x1 - 3.0}] $y2 [expr {$x2 + 2.5}] [expr {$y2 + 4.1}]]
+foreach pad [list $bias_vdd_pad $bias_vss_pad] {
+    rect {*}$pad
 }
-# feedback supplies in channel 2; vss lies nearest the block because its pin is on metal2
-set tracks(vdd_top) [list [expr {$top_row + 2.0}] [expr {$top_row + 5.0}]]
-set tracks(vss_top) [list [expr {$top_row + 6.0}] [expr {$top_row + 9.0}]]
+
+# Draw the branches
+# vdd runs down to the bias block beside the in channel, and vss reaches its pad through a
+# plate wider than the pad, for more via4 cuts. vss runs up between the gain stage's vdd track
+# and its gain node to the decoupling capacitor and the feedback network's vss pad. vddo and
+# vsso rise from under the bias block to the buffer's tracks.
+lassign $bias_vdd_pad layer x1 y1 x2 y2
+rails::branch vdd bias 6.0 $y1 [expr {[lindex [pin $gain vss] 1] - 1.0}] [expr {$split + 14.0}]
+lassign $bias_vss_pad layer x1 y1 x2 y2
+rails::branch vss bias [expr {$x1 - 0.5}] $y1 [expr {$x2 + 6.5}] [expr {$y1 + 8.1}]
+lassign [pin $feedback vss] layer vss_left y1 vss_right y2
+rails::branch vss feedback $vss_left [expr {$y_row + 2.0}] $vss_right [expr {$y2 + 0.5}]
+lassign [rails::bounds [dict get $gain decap_vdd]] x1 y1 x2 y2
+rails::branch vdd decap $x1 $y1 [expr {$vss_left - 1.5}] $y2
+set x1 [expr {[lindex [rails::bounds [dict get $buffer vddo]] 0] - 2.0}]
+foreach net {vddo vsso} {
+    lassign [rails::bounds [dict get $buffer $net]] bx1 by1 bx2 by2
+    rails::branch $net buffer $x1 [lindex [dict get $rails::straps $net] 1] [expr {$bx2 + 2.5}] $by2
+    set x1 [expr {$bx2 + 3.5}]
+}
+
+# Assign the bias line tracks, bottom up
+set t 1.0
+foreach net {vcas vbp vbb vbn} {
+    set tracks($net) [list [expr {$top_bias + $t}] [expr {$top_bias + $t + 2.0}]]
+    set t [expr {$t + 3.0}]
+}
 
 # Route bias lines
 foreach {net to} {vcas gain vbp gain vbb gain vbn buffer} {
@@ -85,34 +120,6 @@ foreach {net to} {vcas gain vbp gain vbb gain vbn buffer} {
     drop $from $tracks($net)
     drop $dest $tracks($net)
     track $tracks($net) [lindex $from 1] [lindex $dest 3]
-}
-
-# Route supplies in channel 1
-# The buffer's vdd pin under the bleed line's riser is left out; the buffer joins its vdd pins inside.
-foreach net {vss vdd} {
-    set boxes [dict get $bias $net]
-    lappend boxes {*}[dict get $gain $net]
-    foreach box [dict get $buffer $net] {
-        if {!($net eq "vdd" && [lindex $box 1] < [lindex [pin $bias vbb] 3] + 1.0 && [lindex $box 3] > [lindex [pin $bias vbb] 1] - 1.0)} {
-            lappend boxes $box
-        }
-    }
-    foreach box $boxes {
-        drop $box $tracks($net)
-    }
-    track $tracks($net) [expr {$left + 2.0}] [expr {$right + 8.0}]
-}
-
-# Route feedback supplies in channel 2 and rise to channel 1 on the right
-lassign [pin $feedback vss] layer x1 y1 x2 y2
-rect metal2 $x1 [lindex $tracks(vss_top) 0] $x2 $y2
-track $tracks(vss_top) $x1 [expr {$right + 3.0}]
-drop [pin $feedback vdd] $tracks(vdd_top)
-track $tracks(vdd_top) [lindex [pin $feedback vdd] 1] [expr {$right + 8.0}]
-foreach {net top x} [list vss vss_top $right vdd vdd_top [expr {$right + 4.0}]] {
-    rect metal3 $x [lindex $tracks($net) 0] [expr {$x + 3.0}] [lindex $tracks($top) 1]
-    via23 $x [lindex $tracks($net) 0] [expr {$x + 3.0}] [lindex $tracks($net) 1]
-    via23 $x [lindex $tracks($top) 0] [expr {$x + 3.0}] [lindex $tracks($top) 1]
 }
 
 # Join the gain node across the gap between gain stage and buffer
@@ -136,10 +143,50 @@ set in_y2 [tcl::mathfunc::max {*}$spans]
 rect metal3 $in_x1 $in_y1 $in_x2 $in_y2
 puts "yeltia: routed"
 
+# Land every block's supply bars on its rails
+# Currents are at ff_hot in mA; the decoupling capacitor carries none.
+set currents {vdd {bias 0.3 gain 3.6 feedback 0.0} vss {bias 0.3 gain 3.6 feedback 0.0 buffer 0.0}
+    vddo {buffer 4.8} vsso {buffer 4.8}}
+rails::land vdd bias $bias_vdd_pad [dict get $currents vdd bias] [pin $bias vdd]
+rails::land vss bias $bias_vss_pad [dict get $currents vss bias] [pin $bias vss]
+foreach net {vdd vss} {
+    foreach bar [dict get $gain $net] {
+        rails::land $net gain $bar [dict get $currents $net gain]
+    }
+    foreach bar [dict get $gain decap_$net] {
+        rails::land $net gain $bar 0.0
+    }
+    rails::land $net feedback [pin $feedback $net] [dict get $currents $net feedback]
+}
+foreach net {vddo vsso vss} {
+    foreach bar [dict get $buffer $net] {
+        rails::land $net buffer $bar [dict get $currents $net buffer]
+    }
+}
+
+# Report the rails and stop on any over its limit
+set totals {vdd 4.0 vss 4.0 vddo 4.8 vsso 4.8}
+set limits {vdd 0.3 vss 0.3 vddo 1.0 vsso 1.0}
+if {[catch {rails::report yeltia_rails.spice $totals $limits 1.0} message]} {
+    puts "yeltia: $message"
+    exit 1
+}
+
+# Write the block outlines for the picture
+set out [open yeltia_blocks.txt w]
+puts $out "# yeltia block outlines in um, written by layout/yeltia.tcl"
+foreach name {bias gain buffer feedback} {
+    puts $out "$name [dict get [set $name] bbox]"
+}
+close $out
+puts "yeltia: wrote yeltia_blocks.txt"
+
 # Label ports and probed nets
 set n 0
-foreach net {vdd vss} x [list [expr {$right + 4.0}] $right] {
-    label_on $net metal3 $x [expr {$top_bias + 12.0}] [expr {$x + 3.0}] [expr {$top_bias + 14.0}] [incr n]
+foreach net {vdd vddo vss vsso} {
+    lassign [dict get $rails::straps $net] x1 y1 x2 y2 edge
+    set edge [expr {min($edge, $width - 2.0)}]
+    label_on $net metal5 $edge $y1 [expr {$edge + 2.0}] $y2 [incr n]
 }
 label_on in metal3 $in_x1 $in_y1 $in_x2 [expr {$in_y1 + 2.0}] [incr n]
 lassign [pin $buffer out] layer x1 y1 x2 y2
@@ -157,7 +204,9 @@ foreach net {vbp vcas vbb vbn} {
 # Save and write GDS
 select top cell
 set size [box size]
-puts "yeltia: cell is [format %.1f [expr {[lindex $size 0] / 200.0}]] by [format %.1f [expr {[lindex $size 1] / 200.0}]] um"
+set cell_width [expr {[lindex $size 0] / 200.0}]
+set cell_height [expr {[lindex $size 1] / 200.0}]
+puts [format "yeltia: cell is %.1f by %.1f um, %.0f um2" $cell_width $cell_height [expr {$cell_width * $cell_height}]]
 writeall force
 gds write yeltia.gds
 puts "yeltia: wrote yeltia.gds"

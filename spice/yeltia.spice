@@ -1,9 +1,9 @@
 * yeltia top level
 
-.subckt yeltia vdd vss in out fb gain
+.subckt yeltia vdd vddo vss vsso in out fb gain
 xbias vdd vss vbp vbn vcas vbb yeltia_bias
 xgain vdd vss in gn vbp vcas vbb yeltia_gain
-xbuffer vdd vss gn out vbn yeltia_buffer
+xbuffer vddo vsso vss gn out vbn yeltia_buffer
 xfeedback vdd vss fb in gain yeltia_feedback
 
 * estimated wire loads, until the layout is extracted
@@ -17,5 +17,5 @@ cw_vcas vcas vss 20f
 cw_vbb vbb vdd 20f
 
 * estimated buffer p-well to deep n-well junction, 40 by 60 um
-cw_dnw out vdd 0.25p
+cw_dnw out vddo 0.25p
 .ends

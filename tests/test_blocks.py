@@ -33,19 +33,19 @@ def test_fit_refuses_an_admittance_of_another_form():
 
 
 NETLIST = """* cell
-.subckt yeltia vdd vss in out fb gain
+.subckt yeltia vdd vddo vss vsso in out fb gain
 X1 gn in vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35
 X2 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1
 X3 x vbb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2
 X4 gn vcas x vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25
-X5 out vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5
+X5 out vbn vsso vss sky130_fd_pr__nfet_01v8 w=10 l=0.5
 .ends
 """
 
 
 def test_probe_netlist_makes_the_labelled_nets_ports():
     text = blocks.probe_netlist(NETLIST)
-    assert ".subckt yeltia_probe vdd vss in out fb gain gn vbp vbb vcas vbn" in text
+    assert ".subckt yeltia_probe vdd vddo vss vsso in out fb gain gn vbp vbb vcas vbn" in text
     assert text.count("X") == NETLIST.count("X")
 
 
@@ -75,7 +75,7 @@ def test_mismatch_header_fails_without_its_lines():
 
 def test_deck_reads_every_run_at_the_labelled_nets():
     text = blocks.deck("header.spice", "probe.spice")
-    assert "xdut vdd 0 in out fb gain gn vbp vbb vcas vbn yeltia_probe" in text
+    assert "xdut vdd vdd 0 0 in out fb gain gn vbp vbb vcas vbn yeltia_probe" in text
     for r in blocks.RANGES:
         for name in blocks.OPEN_RUNS:
             assert f"wrdata {name}_{r}.txt" in text

@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from yeltia.measure import (MeasureError, amplitude_pp, f3db, instance_models, integrated_noise,
-                            noise_parts, peaking_db, read_parts, read_table, thd_db, value_at, ztdev_db)
+                            noise_parts, peaking_db, read_parts, read_table, thd_db, tone_amplitude, value_at,
+                            ztdev_db)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -181,6 +182,33 @@ def test_thd_coarse_record_fails():
         thd_db(t, distorted(t), F0, 8)
 
 
+def test_tone_amplitude_ignores_offset_harmonics_and_phase():
+    t = uneven_time(12)
+    w = 2 * np.pi * F0 * t
+    y = 0.5 + 0.03 * np.cos(w + 0.3) + 0.01 * np.sin(2 * w) + 0.002 * np.sin(3 * w)
+    assert tone_amplitude(t, y, F0, 2 / F0, 8) == pytest.approx(0.03, rel=1e-3)
+
+
+def test_tone_amplitude_reads_only_its_window():
+    t = uneven_time(12)
+    y = np.where(t < 3.5 / F0, 1.0, 0.1) * np.sin(2 * np.pi * F0 * t)
+    assert tone_amplitude(t, y, F0, 4 / F0, 8) == pytest.approx(0.1, rel=1e-3)
+    assert tone_amplitude(t, y, F0, 0.0, 3) == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, cycles", [(-1e-9, 4), (6 / F0, 8)])
+def test_tone_amplitude_outside_record_fails(start, cycles):
+    t = uneven_time(12)
+    with pytest.raises(MeasureError, match="outside"):
+        tone_amplitude(t, np.sin(2 * np.pi * F0 * t), F0, start, cycles)
+
+
+def test_tone_amplitude_coarse_record_fails():
+    t = uneven_time(12, per_period=10)
+    with pytest.raises(MeasureError, match="need 20 a period"):
+        tone_amplitude(t, np.sin(2 * np.pi * F0 * t), F0, 0.0, 8)
+
+
 def test_amplitude_pp_in_window():
     t = uneven_time(20)
     burst = np.where(t > 10 / F0, 0.2, 0.05) * np.sin(2 * np.pi * F0 * t)
@@ -293,7 +321,27 @@ def thd_files(d, f0=F0):
     write_table(d / "thd_lg.txt", ["time", "vout"], t[order], 0.15 * np.sin(2 * np.pi * f0 * t)[order])
 
 
-MAKE = {"ac": ac_files, "noise": noise_files, "thd": thd_files}
+# two channels: a burst of ten cycles from 0.1 us on the driven one, a small copy on the silent
+# one over a slow drift, and the silent one's vss and vsso swinging
+PICKUP_DB = {("hg", "board"): -55.0, ("hg", "chip"): -70.0, ("lg", "board"): -48.0, ("lg", "chip"): -62.0}
+VSS_UVPP, VSSO_UVPP = 40.0, 150.0
+
+
+def neighbour_files(d, f0=F0):
+    from yeltia.measure import BURST_START
+    t = uneven_time(12, f0=f0)
+    w = 2 * np.pi * f0 * (t - BURST_START)
+    burst = (w >= 0) & (w <= 20 * np.pi)
+    tone = np.where(burst, np.sin(w), 0.0)
+    for (r, place), pickup in PICKUP_DB.items():
+        silent = 0.56 + 2e-4 * t / t[-1] + 0.2 * 10 ** (pickup / 20) * np.where(burst, np.sin(w + 0.7), 0.0)
+        vss = VSS_UVPP / 2e6 * np.sin(w + 1.0)
+        vsso = VSSO_UVPP / 2e6 * np.sin(w + 2.0)
+        write_table(d / f"neighbour_{r}_{place}.txt", ["time", "driven", "silent", "vss_silent", "vsso_silent"],
+                    t, 0.56 + 0.2 * tone, silent, vss, vsso)
+
+
+MAKE = {"ac": ac_files, "noise": noise_files, "thd": thd_files, "neighbour": neighbour_files}
 
 
 def test_ac_command(tmp_path):
@@ -475,6 +523,16 @@ def test_thd_command(tmp_path):
     assert set(got) == {"thd_hg_db", "thd_lg_db", "vout_hg_mvpp", "vout_lg_mvpp"}
 
 
+def test_neighbour_command(tmp_path):
+    neighbour_files(tmp_path)
+    got = figures(run("neighbour", "--dir", tmp_path))
+    for r in ("hg", "lg"):
+        assert got[f"xtalk_{r}_db"] == pytest.approx(PICKUP_DB[(r, "board")], abs=0.05)
+        assert got[f"xtalk_chip_{r}_db"] == pytest.approx(PICKUP_DB[(r, "chip")], abs=0.05)
+        assert got[f"vss_{r}_uvpp"] == pytest.approx(VSS_UVPP, rel=0.01)
+        assert got[f"vsso_{r}_uvpp"] == pytest.approx(VSSO_UVPP, rel=0.01)
+
+
 def test_thd_command_options(tmp_path):
     thd_files(tmp_path, f0=10e6)
     got = figures(run("thd", "--dir", tmp_path, "--f0", 10e6, "--cycles", 4))
@@ -493,13 +551,13 @@ def fails(proc, *words):
 
 def garble(text):
     lines = text.splitlines(keepends=True)
-    lines[5] = lines[5].split()[0] + "  1.0e-3x\n"
+    lines[5] = " ".join(lines[5].split()[:-1] + ["1.0e-3x"]) + "\n"
     return "".join(lines)
 
 
 def with_nan(text):
     lines = text.splitlines(keepends=True)
-    lines[-3] = lines[-3].split()[0] + "  nan\n"
+    lines[-3] = " ".join(lines[-3].split()[:-1] + ["nan"]) + "\n"
     return "".join(lines)
 
 
@@ -514,13 +572,13 @@ def truncate(text):
 
 FAULTS = {
     "empty": (lambda text: "", "empty file"),
-    "truncated": (truncate, "1 of 2 fields"),
+    "truncated": (truncate, "fields (truncated?)"),
     "cut": (lambda text: text[:-7], "no line end"),
     "garbled": (garble, "'1.0e-3x'"),
     "no_column": (drop_column, "no column"),
     "nan": (with_nan, "non-finite"),
 }
-VICTIM = {"ac": "ac_lg_nom", "noise": "noise_lg", "thd": "thd_hg"}
+VICTIM = {"ac": "ac_lg_nom", "noise": "noise_lg", "thd": "thd_hg", "neighbour": "neighbour_lg_chip"}
 
 
 @pytest.mark.parametrize("fault", FAULTS)

@@ -58,11 +58,25 @@ T {range inverter} 1000 -180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -120 0 0 {name=MIP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -150 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 980 -120 0 0 {name=l20 lab=gain}
-C {devices/lab_pin.sym} 1020 -90 0 1 {name=l21 lab=gainb}
+C {devices/lab_pin.sym} 1020 -90 0 1 {name=l21 lab=gaind}
 C {devices/lab_pin.sym} 1020 -120 0 1 {name=l22 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MIN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l23 lab=gainb}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l23 lab=gaind}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l24 lab=gain}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l26 lab=vss}
 T {static, so minimum size} 1060 -40 0 0 0.2 0.2 {}
+
+T {switch gate filter} 1400 -180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=RG W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 -130 0 1 {name=l27 lab=gaind}
+C {devices/lab_pin.sym} 1400 -70 0 1 {name=l28 lab=gainb}
+C {devices/lab_pin.sym} 1380 -100 0 0 {name=l29 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 40 0 0 {name=MG L=10 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 10 0 1 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1380 40 0 0 {name=l31 lab=gainb}
+C {devices/lab_pin.sym} 1420 70 0 1 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 1420 40 0 1 {name=l33 lab=vss}
+T {50 kohm into 2 pF, a 1.6 MHz corner. In low gain the
+switch's gate sits at vdd, and its overlap capacitance
+put vdd ripple straight into in} 1460 -140 0 0 0.2 0.2 {}

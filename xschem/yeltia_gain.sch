@@ -67,3 +67,13 @@ C {devices/lab_pin.sym} 780 -60 0 0 {name=l21 lab=gz}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 820 -60 0 1 {name=l23 lab=vss}
 T {10 pF, inverted at the gain node's level} 860 -100 0 0 0.2 0.2 {}
+
+T {supply decoupling} 1200 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -220 0 0 {name=MD L=4 W=500 nf=50 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -250 0 1 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 1180 -220 0 0 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 1220 -190 0 1 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 1220 -220 0 1 {name=l27 lab=vss}
+T {17 pF between vdd and vss at the load and the input
+device. Fingers of 4 um keep its series resistance
+near 5 ohm, so it still acts above 100 MHz} 1260 -260 0 0 0.2 0.2 {}

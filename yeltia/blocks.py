@@ -22,6 +22,7 @@ from yeltia.measure import MeasureError, read_parts, read_table, value_at
 CELL = "yeltia"
 PROBED = ("gn", "vbp", "vbb", "vcas", "vbn")
 VOLTAGE_PORTS = ("in", "fb", "gn", "vbp", "vbb", "vcas")
+PORTS = "vdd vddo vss vsso in out fb gain"
 CURRENT_PORTS = ("in", "gn", "out")
 BIAS_LINES = ("vbp", "vbb", "vcas")
 OPEN, SHORT = 1e12, 1e-3
@@ -38,15 +39,16 @@ class BlockError(RuntimeError):
 
 def probe_netlist(text):
     """The cell with its labelled nets as extra ports, as subcircuit yeltia_probe."""
-    pattern = re.compile(rf"^\.subckt\s+{CELL}\s+vdd\s+vss\s+in\s+out\s+fb\s+gain\s*$", re.M | re.I)
+    ports = r"\s+".join(PORTS.split())
+    pattern = re.compile(rf"^\.subckt\s+{CELL}\s+{ports}\s*$", re.M | re.I)
     if len(pattern.findall(text)) != 1:
-        raise BlockError(f"the netlist has no single '.subckt {CELL} vdd vss in out fb gain' line")
+        raise BlockError(f"the netlist has no single '.subckt {CELL} {PORTS}' line")
     body = text[pattern.search(text).end():]
     body = body[:re.search(r"^\.ends", body, re.M | re.I).start()]
     for net in PROBED:
         if not re.search(rf"\s{net}(\s|$)", body, re.M):
             raise BlockError(f"net {net} is not in the cell: it must be labelled in the top cell")
-    return pattern.sub(f".subckt {CELL}_probe vdd vss in out fb gain {' '.join(PROBED)}", text)
+    return pattern.sub(f".subckt {CELL}_probe {PORTS} {' '.join(PROBED)}", text)
 
 
 def mismatch_header(text, seed):
@@ -65,7 +67,7 @@ def _fixture():
         "vsup vdd 0 {vdd}",
         "vgain gsrc 0 dc {highgain*vdd}",
         "rgain gsrc gain 1k",
-        f"xdut vdd 0 in out fb gain {' '.join(PROBED)} {CELL}_probe",
+        f"xdut vdd vdd 0 0 in out fb gain {' '.join(PROBED)} {CELL}_probe",
         "ccmut in 0 20.7p",
         "cc out ol 4.7n",
         "vsense ol ol2 0",

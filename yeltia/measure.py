@@ -251,6 +251,26 @@ def thd_db(time, signal, f0, cycles, points_per_period=128):
     return float(10 * np.log10(harmonics / fund))
 
 
+def tone_amplitude(time, signal, f0, t_start, cycles, points_per_period=128):
+    """Amplitude of the F0 component over CYCLES whole periods from T_START."""
+    t_stop = t_start + cycles / f0
+    if not time[0] <= t_start < t_stop <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {t_start:g} to {t_stop:g} s outside the record ({time[0]:g} to {time[-1]:g} s)")
+    inside = np.count_nonzero((time >= t_start) & (time <= t_stop))
+    if inside < MIN_POINTS_PER_PERIOD * cycles:
+        raise MeasureError(f"{inside} points in {cycles} periods, need {MIN_POINTS_PER_PERIOD} a period")
+    n = cycles * points_per_period
+    t = t_start + np.arange(n) / (n * f0 / cycles)
+    y = _resample(time, signal, t)
+
+    # fit the tone together with a level and a slow drift, since a ramp has a share at every
+    # harmonic of the window and would leak into the tone
+    phase = 2 * np.pi * f0 * (t - t_start)
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(n), (t - t_start) * f0])
+    cosine, sine = np.linalg.lstsq(basis, y, rcond=None)[0][:2]
+    return float(np.hypot(cosine, sine))
+
+
 def recovery_time(time, signal, t_end, tolerance, t_quiet):
     """Time after T_END until SIGNAL stays within TOLERANCE of its level over the T_QUIET before
     the overload; an output that has not recovered by the end of the record fails."""
@@ -316,12 +336,42 @@ def _overload(on, args):
                                     OVERLOAD_QUIET) * 1e9) for r in RANGES]
 
 
+# neighbour bench: ten cycles from 0.1 us on one channel, the last eight analysed
+BURST_START = 0.1e-6
+BURST_SKIP = 2
+BURST_ANALYSED = 8
+
+
+def _neighbour(on, args):
+    start = BURST_START + BURST_SKIP / args.f0
+    stop = start + BURST_ANALYSED / args.f0
+
+    def pickup(time, driven, silent, vss, vsso):
+        return db(tone_amplitude(time, silent, args.f0, start, BURST_ANALYSED)
+                  / tone_amplitude(time, driven, args.f0, start, BURST_ANALYSED))
+
+    def swing(column):
+        def pp(time, *columns):
+            return amplitude_pp(time, columns[column], start, stop) * 1e6
+        return pp
+
+    figures = []
+    for r in RANGES:
+        figures += [(f"xtalk_{r}_db", on(f"neighbour_{r}_board", pickup)),
+                    (f"xtalk_chip_{r}_db", on(f"neighbour_{r}_chip", pickup)),
+                    (f"vss_{r}_uvpp", on(f"neighbour_{r}_board", swing(2))),
+                    (f"vsso_{r}_uvpp", on(f"neighbour_{r}_board", swing(3)))]
+    return figures
+
+
 # tables and their columns, 'name = number' lists, figures
 COMMANDS = {
     "ac": (("ac_hg", "ac_lg", "ac_hg_nom", "ac_lg_nom"), ("frequency", "zt"), (), _ac),
     "noise": (("noise_hg", "noise_lg"), ("frequency", "inoise_spectrum"), ("noise_parts_hg",), _noise),
     "thd": (("thd_hg", "thd_lg"), ("time", "vout"), (), _thd),
     "overload": (("overload_hg", "overload_lg"), ("time", "vout"), (), _overload),
+    "neighbour": (tuple(f"neighbour_{r}_{place}" for r in RANGES for place in ("board", "chip")),
+                  ("time", "driven", "silent", "vss_silent", "vsso_silent"), (), _neighbour),
 }
 
 
