@@ -28,9 +28,10 @@ Block diagram
    CMUT 20.7 pF   in  |                  gn                               |        4.7 nF
    + echo current ----+--> yeltia_gain --------> yeltia_buffer ---> out --+-------||---- 200 ohm || 15 pF
                           input device, cascode,  follower in its
-                          bleed, PMOS load,       own p-well
-                          RC shunt on gn
-                               ^ vbp vbb vcas (RC filtered)  ^ vbn
+                          bleed, PMOS load,       own p-well, sink;
+                          RC shunt on gn          on vddo and vsso
+                          (vdd, vss)
+                               ^ vbp vbb vcas (RC filtered)  ^ vbn (RC filtered to vsso)
                                +-------------- yeltia_bias --+
                                beta multiplier in weak inversion, with start-up
 
@@ -41,6 +42,11 @@ resistor and capacitor on ``gn`` keep the loop a single integrator through cross
 copies ``gn`` to ``out``. The feedback network of two poly units, each with one MIM capacitor
 across it, closes the loop from ``fb`` to ``in``. The bias generator is a beta multiplier in weak
 inversion, so the input device's transconductance follows 1/R as the feedback resistors do.
+
+The follower and its sink draw from a supply pair of their own, ``vddo`` and ``vsso``, which
+carries the load's current. ``vdd`` and ``vss`` feed the bias, the gain stage and the feedback
+network, and ``vss`` is the input's reference. Channels that share their supply feeds therefore
+return each other's load current through ``vddo`` and ``vsso``, away from the input's reference.
 
 Pins
 ====
@@ -54,10 +60,18 @@ Pins
      - Function
    * - ``vdd``
      - supply
-     - 1.62 to 1.98 V
+     - 1.62 to 1.98 V, for the bias, the gain stage and the feedback network
    * - ``vss``
      - supply
-     - ground
+     - ground of the bias, the gain stage and the feedback network, the input's reference, and
+       the substrate
+   * - ``vddo``
+     - supply
+     - 1.62 to 1.98 V, for the follower and its deep n-well; tie it to the same supply as ``vdd``
+   * - ``vsso``
+     - supply
+     - ground of the follower's sink, which carries the load's current; at the same level as
+       ``vss``
    * - ``in``
      - input
      - CMUT element. Its DC level is the input device's gate-source voltage, about 0.56 V at
@@ -88,7 +102,7 @@ Operating conditions
      - Typ
      - Max
      - Unit
-   * - Supply ``vdd``
+   * - Supply ``vdd`` and ``vddo``, equal
      - 1.62
      - 1.8
      - 1.98
@@ -133,10 +147,19 @@ Notes on the table:
   ``function`` benches of the specification, on the extracted cell. Peaking is the largest
   transimpedance above its 1 MHz value, and the upper -3 dB frequency is where it falls 3 dB below
   that value.
-- Supply ripple is a small signal on ``vdd`` at 15 MHz. The output figure is the ripple at ``out``
-  per volt of ripple. Divided by the transimpedance it becomes the input current that the ripple
-  imitates: 1 mV of ripple at 15 MHz looks like about 14 nA at the input in high gain, which is
-  comparable with the minimum echo of 18.7 nApp. Filter ``vdd`` at the channel.
+- Supply ripple is a small signal on one pin at 15 MHz, ``vdd``, ``vddo`` or ``vsso``, with the
+  other pins still. The figure is the ripple at ``out`` over the ripple on the pin. The ``vdd``
+  figure divided by the transimpedance is the input current that the ripple imitates, comparable
+  with the 18.7 nApp minimum echo for 1 mV of ripple. Filter ``vdd`` at the channel.
+- The neighbour figures come from two channels on one feed of 0.5 ohm and 1 nH on each of the
+  four supply pins, one driven at full scale of its range for ten cycles at 15 MHz. The figure is
+  the silent channel's 15 MHz output over the driven one's, over the last eight cycles. With the
+  transducers returned to the board's ground, the silent channel's ``vss`` moves against its
+  transducer; with them returned to the chip's ``vss`` it does not, which is the better way to
+  wire the array.
+- THD through the rails is the distortion bench with each supply net's largest pin-to-block
+  resistance, computed by the layout script from the drawn straps and via counts (not extracted),
+  and 0.5 ohm and 1 nH in series with each pin.
 - Overload recovery is the time from the end of ten 15 MHz cycles at four times full scale until
   ``out`` stays within 3.9 mV (1 percent of the 390 mVpp full scale) of its level before the burst.
 - The SNR at the minimum echo is the echo's rms current, 18.7 nApp over 2 sqrt 2, against the
@@ -177,8 +200,8 @@ Curves
 
 .. figure:: layout.png
 
-   The drawn cell, 315 by 229 um. Generated from the GDS by ``layout/picture.py`` (``make
-   picture``).
+   The drawn cell, 308 by 238 um, in the PDK's layer colours with the four blocks outlined.
+   Generated from the GDS by ``layout/picture.py`` (``make picture``).
 
 The model
 =========
@@ -230,9 +253,12 @@ The whole amplifier is one cell drawn by ``layout/yeltia.tcl`` with the kit's de
 Magic: the bias generator at the bottom, the gain stage and the buffer above it, the feedback
 network at the top. The input device is two arrays of 80 fingers with end dummies; the bias mirrors
 are common-centroid; the two feedback units are interdigitated segment by segment with end dummies;
-the follower sits in its own p-well over deep n-well. ``signoff/yeltia_layout.toml`` runs DRC in
-Magic and KLayout and the LVS match, and holds the cell's area (72,237 um2) within the 300 by 300 um
-planned for it.
+the follower sits in its own p-well over deep n-well, tied to ``vddo``. The supplies are straps on
+metal5 across the cell with metal4 branches and via arrays down to each block. The layout script
+computes each supply net's resistance from its pin to each block from the drawn squares and via
+cuts: at most 0.199 ohm on ``vdd``, 0.193 on ``vss``, 0.353 on ``vddo`` and 0.476 on ``vsso``.
+``signoff/yeltia_layout.toml`` runs DRC in Magic and KLayout and the LVS match, and holds the
+cell's area (73,435 um2) within the 300 by 300 um planned for it.
 
 Logic
 =====
@@ -244,10 +270,14 @@ fault therefore do not apply.
 What was not run
 ================
 
-- No antenna or density check, and no wire resistance: the extraction is capacitance only.
+- No antenna or density check, and no wire resistance: the extraction is capacitance only. The
+  rails bench's supply resistances are computed from the drawn geometry instead, and the
+  resistance inside each block, below its metal3 supply pins, is not counted.
 - No gate resistance in ``.noise``.
 - THD, the echo burst, supply ripple and overload recovery are not run at the crossed corners of
   ``signoff/yeltia_cross.toml``, and not under mismatch.
 - The transimpedance window at the crossings of opposite resistor and capacitor corners is missed
   (``signoff/pending``); the README gives its figures.
 - No noise of the range switch's gate line, and no supply ripple through ``gain``.
+- Supply rejection on ``vdd`` in both ranges and on ``vddo`` in high gain, and the neighbour's
+  pickup in high gain, miss their rows (``signoff/pending``); the README gives the figures.

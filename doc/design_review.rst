@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, without simulation. A second review of the plan added two cases, a review of the first cut added cases 12 to 18, and a review of the second design, by one reviewer who read the specification and a description of the design and worked by arithmetic alone, added cases 19 to 22. The table keeps each failing case, its severity, the fix that the design carries, and the test or run that covers it. Runs named ``signoff run`` are of ``signoff/yeltia.toml``, and figures are from the extracted layout unless a row says otherwise.
+The plan was reviewed before design work by reading and arithmetic, without simulation. A second review of the plan added two cases, a review of the first cut added cases 12 to 18, and a review of the second design, by one reviewer who read the specification and a description of the design and worked by arithmetic alone, added cases 19 to 22. A review of the signed-off design, by trial runs and by one reviewer who worked by arithmetic, added cases 23 to 27, and a review of the plan's revision for the array added cases 28 to 32. The table keeps each failing case, its severity, the fix that the design carries, and the test or run that covers it. Runs named ``signoff run`` are of ``signoff/yeltia.toml``, and figures are from the extracted layout unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -120,5 +120,55 @@ The plan was reviewed before design work by reading and arithmetic, without simu
    * - 22
      - In low gain the range switch's gate sits at vdd, so its 0.13 pF couples supply ripple onto ``in``, about 12 nA per mV at 15 MHz, five times the other supply paths.
      - minor, no supply-rejection row
-     - None yet. An RC on the switch's gate would hold it to ground in the band.
-     - Not covered by a run. Supply rejection is not measured yet.
+     - A 50 kohm resistor into a 2 pF MOS capacitor to ``vss`` between the range inverter and the switch's gate, a 1.6 MHz corner. On the schematic at tt the feedback network's share of the low-gain ripple fell from 11.8 to 1.1 nA per mV (case 25).
+     - The ``psrr`` rows ``psr_vdd_lg`` at every corner.
+   * - 23
+     - The whole cell's current ran in two 3 um metal2 tracks fed from one edge. At ss_cold vdd fell about 30 mV at the load and vss rose about 24 mV at the input device, and with the tracks' 5.9 and 4.7 ohm in the feeds THD read -24.6 dB. At ff_hot the tracks carried 2.9 mA/um.
+     - blocks thd_hg, thd_lg and the mismatch rows in silicon
+     - Four straps on metal5 across the cell, metal4 branches to each block and via arrays at every level. The layout script counts the squares and cuts it draws and stops if a pin-to-block resistance or a current density is over its limit. The largest resistances are 0.199 ohm on ``vdd``, 0.193 on ``vss``, 0.353 on ``vddo`` and 0.476 on ``vsso``, and the densest supply wire carries 0.96 mA/um at ff_hot. A 17 pF MOS capacitor decouples ``vdd`` to ``vss`` beside the gain stage.
+     - The ``rails`` bench at every corner: the distortion bench with each net's largest rail resistance and 0.5 ohm and 1 nH in series with each pin. ``thd_rails_hg`` reads -34.4 dB at ss_cold against -34.8 dB with ideal feeds.
+   * - 24
+     - The follower's drain was on ``vdd``, so every channel's load current flowed in the shared supply, and a silent neighbour on the same feed picked up about 0.8 of the minimum echo.
+     - blocks the array
+     - The follower and its sink moved to their own pins, ``vddo`` and ``vsso``.
+     - The ``psrr`` rows on ``vdd``, ``vddo`` and ``vsso`` and the ``neighbour`` rows, at every corner. ``xtalk_hg`` reads -46.1 dB at ss_hot against -50 dB and is listed in ``signoff/pending``.
+   * - 25
+     - A split-supply trial put about half of the high-gain supply rejection on the follower's drain, and in low gain the range switch's gate at ``vdd`` carried 11.8 nA per mV onto ``in``.
+     - costs the array's noise floor
+     - ``vddo`` for the follower, a 50 kohm and 2 pF filter on the range switch's gate (1.1 nA per mV left), and the sink's gate filtered to ``vsso``. The load's drain junction still joins the gain node to ``vdd``, which the design failure notes analyse.
+     - The ``psrr`` rows. ``psr_vdd_hg`` (-12.5 dB at ss_hot), ``psr_vdd_lg`` (-18.1 dB) and ``psr_vddo_hg`` (-19.2 dB at ss_cold) miss -20 dB and are listed in ``signoff/pending``.
+   * - 26
+     - The follower's sink takes 3.64 of the 6.46 mA at tt, and a class-A follower cut to 2.0 mA loses THD at the slow corners.
+     - blocks the 8 mW stretch row
+     - None yet. An output stage whose current does not follow the load's peak is the next work on the design.
+     - The ``power`` stretch rows, 11.6 mW at tt.
+   * - 27
+     - The layout picture was drawn in black hatching without layer colours or block names.
+     - minor
+     - The picture is drawn in the PDK's layer colours with the four blocks outlined and named, from the block outlines that the layout script writes.
+     - The committed picture, generated by ``make picture``.
+   * - 28
+     - An output stage that returns the load's current through ``vss`` moves a silent neighbour's ``vss``, the input's reference, and its input turns that into an echo.
+     - blocks the array
+     - The output stage has its own pair, ``vddo`` and ``vsso``. ``vss`` carries the gain stage's, the bias's and the feedback network's current only.
+     - The ``neighbour`` bench, with a feed of 0.5 ohm and 1 nH on each of the four pins and the transducers returned to the board's ground. With them returned to the chip's ``vss`` the pickup reads -71.7 dB at tt, and the silent channel's ``vss`` moves 52 uVpp at tt and 59 uVpp at ss_hot.
+   * - 29
+     - A constant-current follower sources at most its constant branch, which leaves its shunt device cut off at the positive peak in some mismatch samples at ss_cold unless that branch keeps about 2.1 mA at tt.
+     - blocks the 8 mW stretch row
+     - None yet; it belongs to the output stage that replaces the class-A follower.
+     - Not covered by a run yet.
+   * - 30
+     - Rails sized by strap resistance alone leave out the vias, which add about 2.8 ohm for 2 x 2 arrays from metal4 to metal1.
+     - blocks THD in silicon
+     - The layout script counts the cuts of every via array it draws (via3 and via4 of 10 to 1,392 cuts) with the per-cut resistances of Magic's technology file, and adds them to the straps' squares.
+     - The rail report of ``make layout`` and the ``rails`` bench.
+   * - 31
+     - Holding the bias lines' filter capacitors does not give a 1 us wake, because the load's gate charge shares with its held line.
+     - blocks a wake row
+     - Open, for the power-down work.
+     - Not covered by a run yet.
+   * - 32
+     - A neighbour's wake on a shared feed steps a listening channel's ``vss`` by about 2.2 mV and puts about 2.4 mV at its output.
+     - blocks an asynchronous power-down in the array
+     - Open, for the power-down work. Channels on one feed are meant to change state together, outside every receive window.
+     - Not covered by a run yet.
