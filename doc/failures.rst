@@ -172,6 +172,14 @@ The supply-rejection rows hold the ripple at ``out`` to 20 dB below the ripple o
      - not run
      - -50.8 dB, ss_hot
 
+In low gain the ``vdd`` row read -21.7, -21.4 and -24.7 dB at ss_hot on the schematic in designs 2, 3 and 4, so it is lost only on the extracted cell, and the ``vddo`` row in low gain read -25.9 dB or better in every design.
+
 The sink's gate-source voltage first followed the ripple on ``vsso``, because ``vbn`` comes from a diode on ``vss``. The sink then modulated the output current directly and ``vsso`` read -14.8 dB at tt. A 50 kohm resistor into an 8 pF MOS capacitor to ``vsso`` now makes the gate follow ``vsso`` above 400 kHz. The range switch's gate sat at ``vdd`` in low gain and carried 11.8 nA per mV of ripple onto ``in``, and a 50 kohm and 2 pF filter brought that share to 1.1 nA per mV.
 
-The ``vdd`` and neighbour rows stay short in high gain for one reason. The gain node swings 0.3 to 0.45 Vpp at full scale, and about 1 pF of the load's drain junction joins it to ``vdd``, with 0.1 pF of the bleed's drain, through the cascode. The follower's 0.7 pF of gate-drain capacitance joins it to ``vddo``. With ``vdd`` held still, a split-supply trial at ss_hot read 5.5 nA per mV of input-referred ripple from the load's supply alone and 2.3 from the bleed's alone. In the neighbour bench these couplings pull the driven channel's gain-node current through the ``vss`` feed, which moves the silent channel's ``vss`` by 43 to 52 uVpp. Across the silent channel's 20.7 pF that is an input current of about 0.1 uApp. A narrower load halves its junction but raises its saturation voltage at ss_cold. At W 800 the neighbour row is met by 0.8 dB, while ``vdd`` still misses at ss_hot. THD at ss_cold falls from -32.5 to -31.2 dB on the schematic, and its worst mismatch sample falls to -30.5 dB against the specification's -30 dB. Design 2 is kept, because the binding THD rows need that margin more than the new rows need the extra decibel or two. A fix needs the gain node's swing kept off the supplies, for example by a follower whose drain is bootstrapped to its source or by an output stage that loads the gain node less. The rows ``psr_vdd_hg`` and ``xtalk_hg`` stay in ``signoff/pending`` with the extracted figures below.
+The ``vdd`` and neighbour rows stay short in high gain for one reason. The gain node swings 0.3 to 0.45 Vpp at full scale, and about 1 pF of the load's drain junction joins it to ``vdd``, with 0.1 pF of the bleed's drain, through the cascode. The follower's 0.7 pF of gate-drain capacitance joins it to ``vddo``. With ``vdd`` held still, a split-supply trial at ss_hot read 5.5 nA per mV of input-referred ripple from the load's supply alone and 2.3 from the bleed's alone. In the neighbour bench these couplings pull the driven channel's gain-node current through the ``vss`` feed, which moves the silent channel's ``vss`` by 43 to 52 uVpp. Across the silent channel's 20.7 pF that is an input current of about 0.1 uApp. A narrower load halves its junction but raises its saturation voltage at ss_cold. At W 800 the neighbour row is met by 0.8 dB, while ``vdd`` still misses at ss_hot. THD at ss_cold falls from -32.5 to -31.2 dB on the schematic, and its worst mismatch sample falls to -30.5 dB against the specification's -30 dB. Design 2 is kept, because the binding THD rows need that margin more than the new rows need the extra decibel or two. A fix needs the gain node's swing kept off the supplies, for example by a follower whose drain is bootstrapped to its source or by an output stage that loads the gain node less. The rows stay in ``signoff/pending`` with the extracted figures below.
+
+A current i injected at the gain node reaches ``out`` as i over gm1 and the input's capacitance, so referred to the input it is i times omega times Cin over gm1. For the load's junction Cj that is omega squared Cj Cin over gm1, in phase with the ripple: about 5.9 nA per mV at ss_hot for 1.1 pF, 24 pF and 40 mS, as the split-supply trial read. A capacitor at the input cannot cancel it, because its current is in quadrature, and the figure grows with the square of the frequency across the band.
+
+On the extracted cell of design 2 (``signoff run signoff/yeltia.toml`` at f563423) the rows read worse than on the schematic, because the wiring adds 165 fF from the gain node to ``vdd``, 129 fF to ``vbp``, 72 fF to ``vddo`` and 16 fF from ``in`` to ``vdd``. ``psr_vdd_hg`` reads -12.5 dB at ss_hot and -14.6 dB at tt, ``psr_vdd_lg`` -18.1 dB at ss_hot, ``psr_vddo_hg`` -19.2 dB at ss_cold and ``xtalk_hg`` -46.1 dB at ss_hot. The other rows of supply rejection and pickup are met, the worst ``psr_vsso_hg`` at -24.7 dB and ``xtalk_lg`` at -51.6 dB.
+
+A sixth attempt changed the layout alone. Ending the ``vdd`` strap short of the buffer took the gain node's coupling to ``vdd`` from 165 to 150 fF, and a metal4 shield on ``vss`` over the ``in`` channel took ``in`` to ``vdd`` from 16 to 8.9 fF. No row moved by more than 0.05 dB with the shortened strap, and with the shield ``psr_vdd_hg`` fell from -12.5 to -12.1 dB at ss_hot, since the wiring's current at the input partly offsets the gain node's. Neither change was kept. What remains is the devices' own capacitance at the gain node, which is circuit work for the output stage that replaces the class-A follower.

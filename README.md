@@ -78,7 +78,7 @@ The stretch rows are printed and gate nothing. The noise stretch row (12 nArms) 
 
 The `psrr` bench puts a small signal at 15 MHz on one supply pin at a time, with the other pins still, and divides the ripple at `out` by it. The `neighbour` bench runs two channels on one feed of 0.5 ohm and 1 nH on each of the four supply pins, with the transducers returned to the board's ground. One channel is driven at full scale of its range for ten cycles at 15 MHz, and the figure is the silent channel's 15 MHz output over the driven one's, over the last eight cycles. Its free figures are the same pickup with the transducers returned to the chip's `vss`, -71.7 dB in high gain at tt and -70.4 dB at ss_hot, and the silent channel's `vss` and `vsso`, which move 52 and 160 uVpp at tt in high gain (59 and 194 uVpp at ss_hot). The rails bench is the distortion bench with the largest pin-to-block resistance of each supply net in series with its pin, computed by the layout script from the drawn straps and via counts, not extracted, and 0.5 ohm and 1 nH of feed on each pin. It costs 0.45 dB of THD at ss_cold, against about 10 dB for the metal2 tracks of the earlier drawing with their resistance put in series by hand.
 
-Four of the new rows miss. The gain node swings 0.3 to 0.45 Vpp at full scale, and it is joined to `vdd` by about 1 pF of the PMOS load's drain junction, by the bleed's drain through the cascode and by about 0.3 pF of wiring, and to `vddo` by the follower's 0.7 pF of gate-drain capacitance and 72 fF of wiring. Ripple on those pins therefore enters the loop where the gain is highest, and in the neighbour bench the same couplings pull the driven channel's gain-node current through the `vss` feed. The silent channel's `vss` then moves 59 uVpp at ss_hot, which its 20.7 pF turns into an input current. Five designs are recorded in the design failure notes: a narrower load gains up to 3.8 dB on `vdd` on the schematic but costs THD margin at ss_cold, which the binding rows need. The rows `psr_vdd_hg`, `psr_vdd_lg`, `psr_vddo_hg` and `xtalk_hg` stay in `signoff/pending` with their figures. Return the transducers to the chip's `vss` where the array allows it, and give `vdd` a quiet feed of its own.
+Four of the new rows miss. The gain node swings 0.3 to 0.45 Vpp at full scale, and it is joined to `vdd` by about 1 pF of the PMOS load's drain junction, by the bleed's drain through the cascode and by about 0.3 pF of wiring, and to `vddo` by the follower's 0.7 pF of gate-drain capacitance and 72 fF of wiring. Ripple on those pins therefore enters the loop where the gain is highest, and in the neighbour bench the same couplings pull the driven channel's gain-node current through the `vss` feed. The silent channel's `vss` then moves 59 uVpp at ss_hot, which its 20.7 pF turns into an input current. Five designs and a layout change are recorded in the design failure notes. A narrower load gains up to 3.8 dB on `vdd` on the schematic but costs THD margin at ss_cold, which the binding rows need, and shielding the wiring moved no row by more than 0.4 dB. The rows `psr_vdd_hg`, `psr_vdd_lg`, `psr_vddo_hg` and `xtalk_hg` stay in `signoff/pending` with their figures. Return the transducers to the chip's `vss` where the array allows it, and give `vdd` a quiet feed of its own.
 
 The model, `yeltia/model.py`, is the amplifier as Kirchhoff's law at `in`, `gn` and `out`: the input device's transconductance, the gain node's admittance, the follower, the feedback network and two couplings, with the noise of the gain stage, the bias lines and the feedback network. The `model` bench (`python3 -m yeltia.blocks`) measures every parameter at the corner on the extracted cell, with the loop opened at `fb` and the blocks driven and read at labelled nets only, and compares the model with the closed loop of the same netlist at 15 MHz. Its error is -0.062 to -0.035 dB in high gain and 0.003 to 0.009 dB in low gain over the five corners. At 1.62 V, which is at ss_cold and ss_hot only, it draws 1000 samples from 20 mismatch runs of the blocks and judges them against every binding row that it computes; all 1000 pass at both corners. The yield row is therefore judged at ss_cold and ss_hot, and `make` runs the model bench at ss_cold. Its bandwidth, peaking, phase margin and noise stand beside the transistors' in the datasheet. The model uses numpy only: the specification names scipy as well, and nothing here needs it.
 
