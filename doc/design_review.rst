@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, without simulation. A second review of the plan added two cases, a review of the first cut added cases 12 to 18, and a review of the second design, by one reviewer who read the specification and a description of the design and worked by arithmetic alone, added cases 19 to 22. A review of the signed-off design, by trial runs and by one reviewer who worked by arithmetic, added cases 23 to 27, and a review of the plan's revision for the array added cases 28 to 32. The table keeps each failing case, its severity, the fix that the design carries, and the test or run that covers it. Runs named ``signoff run`` are of ``signoff/yeltia.toml``, and figures are from the extracted layout unless a row says otherwise.
+The plan was reviewed before design work by reading and arithmetic, without simulation. A second review of the plan added two cases, a review of the first cut added cases 12 to 18, and a review of the second design, by one reviewer who read the specification and a description of the design and worked by arithmetic alone, added cases 19 to 22. A review of the signed-off design, by trial runs and by one reviewer who worked by arithmetic, added cases 23 to 27, and a review of the plan's revision for the array added cases 28 to 32. The table keeps each failing case, its severity, the fix that the design carries, and the test or run that covers it. Runs named ``signoff run`` are of ``signoff/yeltia.toml``, and figures are from the extracted layout at f563423 unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -51,11 +51,11 @@ The plan was reviewed before design work by reading and arithmetic, without simu
      - The load's gm cannot reach half of gm1 with a low saturation voltage.
      - stretch noise only
      - With the bleed the load carries a quarter of the input current and its gm is a fifth of gm1.
-     - ``noise`` stretch row, 10.06 nArms at ss_hot on the extracted layout.
+     - ``noise`` stretch row, 9.99 nArms at ss_hot on the extracted layout.
    * - 9
      - The function bench at a 15 MHz step over 120 us would take 8 to 15 minutes a corner.
      - costs CI time
-     - 13 us at a 0.25 ns step bound. The drawn cell is simulated with its parallel fingers merged, so the whole models run on it takes about 2.5 minutes on 8 cores.
+     - 13 us at a 0.25 ns step bound. The drawn cell is simulated with its parallel fingers merged, so the specification rows of the whole models run on it take about 4.5 minutes on 8 cores.
      - CI wall time printed by ``.ci/run``.
    * - 10
      - A MIM capacitor across each series segment gives no damping: 21 capacitors of 12 fF in series make 0.6 fF across the unit, and 5 pF each would need more area than the whole amplifier.
@@ -65,12 +65,12 @@ The plan was reviewed before design work by reading and arithmetic, without simu
    * - 11
      - The transimpedance window is centred only on corners where resistors and transistors move together.
      - blocks zt15 and bw
-     - The crossings are a configuration of their own, ``signoff/yeltia_cross.toml``, with the transimpedance, step, bandwidth, peaking and phase-margin rows at six crossed corners. In the first cut the high-gain bandwidth fell to 23.9 MHz with fast transistors, high resistors, 85 C and 1.62 V. The weak-inversion bias core of the second design holds gm1 in proportion to 1/R, and the bandwidth there reads 27.7 MHz on the extracted layout.
+     - The crossings are a configuration of their own, ``signoff/yeltia_cross.toml``, with the transimpedance, step, bandwidth, peaking and phase-margin rows at six crossed corners. In the first cut the high-gain bandwidth fell to 23.9 MHz with fast transistors, high resistors, 85 C and 1.62 V. The weak-inversion bias core of the second design holds gm1 in proportion to 1/R, and the bandwidth there reads 27.4 MHz on the extracted layout.
      - ``signoff run signoff/yeltia_cross.toml`` in CI.
    * - 12
      - At ss_cold and 1.62 V the gain node rests at 1.227 V and peaks at 1.434 V, leaving the PMOS load 0.186 V against a 0.118 V saturation voltage. THD reads -18.0 dB in high gain.
      - blocks thd_hg, thd_lg, mc_thd_hg, mc_thd_lg
-     - A bleed current source into the cascode node on its own filtered line, so the load carries a quarter of the input current near weak inversion. Its Vdsat falls to 0.086 V, and it keeps 0.194 V at the top of the swing on the extracted layout. THD reads -34.3 dB at ss_cold and -33.9 dB in the worst mismatch sample.
+     - A bleed current source into the cascode node on its own filtered line, so the load carries a quarter of the input current near weak inversion. Its Vdsat falls to 0.086 V, and it keeps 0.193 V at the top of the swing on the extracted layout. THD reads -34.8 dB at ss_cold and -34.2 dB in the worst mismatch sample.
      - ``thd`` rows at every corner and the ``mc_thd`` rows. The ``thd`` bench prints ``load_vsd_min_hg_v`` and ``sink_vds_min_hg_v`` (and the low-gain pair) at every corner.
    * - 13
      - Moving DC levels alone recovers about 0.12 V, which the first cut's attempts showed to be too little.
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading and arithmetic, without simu
      - The strong-inversion beta multiplier gives the input device 0.57 of its typical current at ss_cold, because its current falls as 1/R squared, and the high-gain bandwidth falls to 23.9 MHz at the fast, high-resistor, 85 C, 1.62 V crossing.
      - blocks bw_hg at a crossing
      - A beta multiplier in weak inversion, whose current is n kT ln4 / R, so gm1 follows 1/R. gm1 at ss_cold is 0.84 of typical. Its mirrors copy it through a strong-inversion NMOS reference, and the extra current goes to the bleed.
-     - ``signoff/yeltia_cross.toml``, where ``bw_hg`` reads 27.7 MHz at that crossing on the extracted layout.
+     - ``signoff/yeltia_cross.toml``, where ``bw_hg`` reads 27.4 MHz at that crossing on the extracted layout.
    * - 16
      - Lowering the input's gate-source voltage lowers the output's DC level, and the sink needs 0.22 to 0.27 V at the bottom of the swing at ff_hot.
      - may block thd at ff_hot
@@ -95,7 +95,7 @@ The plan was reviewed before design work by reading and arithmetic, without simu
    * - 17
      - The step reads 6.31 dB at tt against 6.4, because the node between the units lifts high gain above the 22 to 21 segment ratio.
      - thins gain_step
-     - 20 segments on the input side and 22 on the output side, so the ratio gives 5.62 dB and the lift, which grew with the smaller capacitors of the drawn cell, brings the step to 5.93 to 6.01 dB over the corners on the extracted layout.
+     - 20 segments on the input side and 22 on the output side, so the ratio gives 5.62 dB and the lift, which grew with the smaller capacitors of the drawn cell, brings the step to 5.94 to 6.01 dB over the corners on the extracted layout.
      - ``gain_step`` on the ``ac`` bench at five corners and at the six crossings, on the extracted layout.
    * - 18
      - A smaller follower current saves only 18 mV but leaves the follower 0.15 mA at the negative peak of a 1.15 mA load current.
@@ -105,13 +105,13 @@ The plan was reviewed before design work by reading and arithmetic, without simu
    * - 19
      - The poly resistors and the MIM capacitors can sit at opposite corners. With high resistors, low capacitors and 85 C the 15 MHz transimpedance rises above the window, and with low resistors, high capacitors and 0 C it falls to its lower edge.
      - blocks zt15_hg and zt15_lg at those corners
-     - None yet. The crossing configuration holds the eight corners of slow or fast transistors, both temperatures and opposite resistor and capacitor corners, where the extracted cell reads 85.68 and 79.66 dBohm. Six changes of the capacitors and the shunt are recorded in the design failure notes, and none leaves margin.
+     - None yet. The crossing configuration holds the eight corners of slow or fast transistors, both temperatures and opposite resistor and capacitor corners, where the extracted cell reads 85.69 and 79.67 dBohm. Six changes of the capacitors and the shunt are recorded in the design failure notes, and none leaves margin.
      - ``signoff/yeltia_cross.toml``, rows listed in ``signoff/pending``.
    * - 20
      - The specification has the cascode hold the input Miller capacitance near twice Cgd. With the bleed the cascode carries only the load's current, the factor is 6 to 8, and Cgd1 of 0.42 pF adds 2.5 to 3.4 pF at the input instead of 0.84 pF, about 0.6 nArms of noise.
      - departs from the specification's gain stage, costs noise margin
-     - Kept, because the load's headroom at 1.62 V needs the bleed. A wider cascode (800 um) was tried on the schematic and raised the factor to 8.3 at tt, because its own capacitance at the cascode node counts too. The noise rows are met with 10.06 nArms at ss_hot.
-     - ``miller_hg`` of the ``ac`` bench at every corner (5.98 to 7.81 on the extracted layout).
+     - Kept, because the load's headroom at 1.62 V needs the bleed. A wider cascode (800 um) was tried on the schematic and raised the factor to 8.3 at tt, because its own capacitance at the cascode node counts too. The noise rows are met with 9.99 nArms at ss_hot.
+     - ``miller_hg`` of the ``ac`` bench at every corner (5.95 to 7.78 on the extracted layout).
    * - 21
      - The PDK's transistor models have no gate resistance, so ``.noise`` leaves out the input device's gate poly. The review assumed fingers contacted at one end, 2.9 ohm and 18 percent more noise power.
      - minor, silicon margin only
