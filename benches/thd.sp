@@ -5,11 +5,16 @@ yeltia distortion
 .param scale=1
 .param iamp={scale*(25e-6 - 12.5e-6*highgain)}
 .csparam supply = {vdd}
+* the sink drive's tail and offset currents, which also return on vsso, as a share
+* of the vsso pin's quiescent current (41 of 301 parts in yeltia_buffer)
+.param drive_share={41/301}
+.csparam drive_share = {drive_share}
 
 vsup vdd 0 {vdd}
 vgain gsrc 0 dc {highgain*vdd}
 rgain gsrc gain 1k
-xdut vdd vdd 0 0 in out out gain yeltia
+vret vsso 0 0
+xdut vdd vdd 0 vsso in out out gain yeltia
 
 ccmut in 0 20.7p
 iecho 0 in dc 0 sin(0 {iamp} 15meg)
@@ -22,7 +27,12 @@ cload ol2 0 15p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xdut.gn)
+save v(out) v(xdut.gn) i(vret) i(vsense)
+
+* quiescent vsso current, from which the drive's constant share is taken
+op
+let iret_q = i(vret)
+set iret_q = "$&iret_q"
 
 * 16 cycles, the last 8 analysed
 tran 0.1n 1.0667u 0 0.1n
@@ -36,8 +46,17 @@ let load_vsd_min_hg_v = supply - gn_peak_hg_v
 let sink_vds_min_hg_v = out_min_hg_v
 print load_vsd_min_hg_v sink_vds_min_hg_v
 
+* least current in the sink and the follower over the analysed cycles
+let isink = (i(vret) - drive_share*$iret_q)*1000
+let ifollow = isink + i(vsense)*1000
+meas tran isink_min_hg_ma min isink from=0.5333u to=1.0667u
+meas tran ifollow_min_hg_ma min ifollow from=0.5333u to=1.0667u
+
 alterparam highgain=0
 reset
+op
+let iret_q = i(vret)
+set iret_q = "$&iret_q"
 tran 0.1n 1.0667u 0 0.1n
 let vout = v(out)
 wrdata thd_lg.txt vout
@@ -46,5 +65,11 @@ meas tran out_min_lg_v min v(out) from=0.5333u to=1.0667u
 let load_vsd_min_lg_v = supply - gn_peak_lg_v
 let sink_vds_min_lg_v = out_min_lg_v
 print load_vsd_min_lg_v sink_vds_min_lg_v
+
+* least current in the sink and the follower over the analysed cycles
+let isink = (i(vret) - drive_share*$iret_q)*1000
+let ifollow = isink + i(vsense)*1000
+meas tran isink_min_lg_ma min isink from=0.5333u to=1.0667u
+meas tran ifollow_min_lg_ma min ifollow from=0.5333u to=1.0667u
 .endc
 .end

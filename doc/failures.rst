@@ -183,3 +183,36 @@ A current i injected at the gain node reaches ``out`` as i over gm1 and the inpu
 On the extracted cell of design 2 (``signoff run signoff/yeltia.toml`` at f563423) the rows read worse than on the schematic, because the wiring adds 165 fF from the gain node to ``vdd``, 129 fF to ``vbp``, 72 fF to ``vddo`` and 16 fF from ``in`` to ``vdd``. ``psr_vdd_hg`` reads -12.5 dB at ss_hot and -14.6 dB at tt, ``psr_vdd_lg`` -18.1 dB at ss_hot, ``psr_vddo_hg`` -19.2 dB at ss_cold and ``xtalk_hg`` -46.1 dB at ss_hot. The other rows of supply rejection and pickup are met, the worst ``psr_vsso_hg`` at -24.7 dB and ``xtalk_lg`` at -51.6 dB.
 
 A sixth attempt changed the layout alone. Ending the ``vdd`` strap short of the buffer took the gain node's coupling to ``vdd`` from 165 to 150 fF, and a metal4 shield on ``vss`` over the ``in`` channel took ``in`` to ``vdd`` from 16 to 8.9 fF. No row moved by more than 0.05 dB with the shortened strap, and with the shield ``psr_vdd_hg`` fell from -12.5 to -12.1 dB at ss_hot, since the wiring's current at the input partly offsets the gain node's. Neither change was kept. What remains is the devices' own capacitance at the gain node, which is circuit work for the output stage that replaces the class-A follower.
+
+Output stage at 8 mW
+--------------------
+
+The class-A follower's sink carried 3.64 of the channel's 6.46 mA at tt, because the follower's gate-source voltage swings with the load's current and its sink must stay well above the load's 1.16 mA peak at ss_cold. With the sink cut to 2.0 mA the channel took 8.68 mW, and THD fell to -26.2 dB at ss_cold. The attempts below keep the follower and drive its sink from the gain node, so that the sink takes part of the load's swing and the follower's current swings less. Figures come from ``signoff sim`` of the named benches on the schematic, in high gain unless both ranges are given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Attempt
+     - tt
+     - ss_cold
+   * - 1. One PMOS on ``vddo`` (40/1) with its gate coupled to the gain node by 0.4 pF and to ``vddo`` by 0.5 pF, biased from a diode through 200 kohm, its drain current mirrored into the sink by 20; 1.04 mA quiescent (``thd``, ``function`` and ``op`` only)
+     - 7.09 mW, THD -28.6 and -34.9 dB, least follower current 0.66 mA
+     - THD -21.8 and -26.8 dB, least follower current 0.33 mA
+   * - 2a. A PMOS pair in place of the single device, sink 10 times its diode, 100 uA offset, 200 uA tail
+     - 7.37 mW, THD -19.7 dB
+     - THD -17.4 dB
+   * - 2b. As 2a, with a 0.55 pF divider to ``vss`` and 36 kohm
+     - THD -35.3 dB
+     - THD -25.4 dB (-27.5 at ss_hot), least follower current 0.14 mA
+   * - 2c. Sink 20 times its diode, 65 uA offset, 80 uA tail
+     - 7.68 mW, THD -42.3 dB
+     - THD -31.3 dB (-34.1 at ss_hot)
+   * - 2d. 140 uA tail, 0.47 pF divider, 24 kohm, 3000 um follower (all five corners)
+     - 7.81 mW, THD -41.5 dB
+     - THD -34.5 dB, least follower current 0.68 mA, but zt15_hg 85.56 dBohm and the echo 473 mVpp at ss_hot, and 45.5 deg of low-gain phase margin at ff_cold
+   * - 3. As 2d with a 1500 um follower (``thd``, ``loop``, ``ac`` and ``psrr`` only)
+     - low-gain phase margin 52.6 deg
+     - THD -34.5 dB, but zt15_hg 82.65 dBohm at ff_cold
+
+The single PMOS of attempt 1 is a square-law device, so its drain current carried a second harmonic 18 dB below the sink's 0.79 mA swing, and that current flowed through the follower. Its drive also followed ``out`` in phase and left the 15 pF load's current in the follower. A pair's drain currents carry no even harmonics, and a high-pass of the coupling capacitor into a resistor to ``vss`` leads the drive by 23 to 28 degrees at 15 MHz, about as much as the load's current leads its voltage. In 2a the pair's swing was larger than the offset current, so the sink's diode cut off. In 2b the quiescent current followed the bias down to 0.71 mA at ss_cold, and in 2c a 59 uA tail at ss_cold compressed the drive. 2d met THD at every corner, but the lighter follower and the sink's gain from the gain node added about 15 degrees of lag at the loop's crossover, which lifted the transimpedance at ss_hot and cut the low-gain phase margin. The 1500 um follower of attempt 3 took back the phase margin and lowered the transimpedance too far at ff_cold. A 2000 um follower is kept. It is the stage now drawn, and its figures on the extracted layout are in the README.

@@ -7,14 +7,15 @@ proc yeltia_feedback {x0 y0} {
 
     # Set the floor plan
     set width 281.29
-    set height 55.525
+    set length 5.58
+    set height [expr {50.205 + $length}]
     set pitch 6.21
     set slots 44
     set left 4.5
     set right [expr {$left + ($slots - 1) * $pitch + 5.73}]
-    set middle 44.39
-    set outer 4.74
-    set inner 2.635
+    set outer [expr {$length / 2.0 + 2.08}]
+    set inner [expr {$length / 2.0 - 0.025}]
+    set middle [expr {39.65 + $outer}]
     set bottom [expr {$middle - $outer}]
     set top [expr {$middle + $outer}]
 
@@ -41,7 +42,7 @@ proc yeltia_feedback {x0 y0} {
     foreach {unit prefix} {input ri output ro} {
         set k 0
         foreach slot $chain($unit) {
-            apply $place feedback_$prefix$k res_high_po_5p73 [expr {$left + $slot * $pitch}] $bottom {l 5.32 guard 0}
+            apply $place feedback_$prefix$k res_high_po_5p73 [expr {$left + $slot * $pitch}] $bottom [list l $length guard 0]
             incr k
         }
     }
@@ -101,10 +102,10 @@ proc yeltia_feedback {x0 y0} {
 
     # Place the devices
     # Mirror CI so that its bottom plate strap faces away from CO, which leaves the gap free
-    # for the top plate bridge. Both bottom plates end at y 31.27, where the fb drop meets CO.
+    # for the top plate bridge. CO's bottom plate ends at y 31.27, where the fb drop meets it.
     # RG lies on its side with its left end on the gaind line. MG is a MOS capacitor to vss.
     foreach {name model x y parameters turn} {
-        ci  cap_mim_m3_1     0.57  16.19  {w 14.68 l 14.68}                              sideways
+        ci  cap_mim_m3_1     0.57  18.8   {w 8 l 8}                                      sideways
         co  cap_mim_m3_1     21.7  16.87  {w 14 l 14}                                    {}
         mn  nfet_01v8        15.39 6.215  {w 5 l 0.15 nf 16 guard 1 viagl 100 viagate 0} {}
         mp  pfet_01v8        27.71 7.67   {w 2 l 0.15 nf 1 guard 1 viagl 100}            {}
@@ -124,8 +125,8 @@ proc yeltia_feedback {x0 y0} {
     # bottom plate meets in.
     apply $rects {
         metal1 16.42 39.71 16.94 41.755  metal1 17.5 31.37 21.5 39.79  metal1 24.0 31.37 28.0 39.79
-        metal4 15.81 20.0 22.5 26.0  via3 19.6 20.5 20.4 25.5  metal3 19.5 13.1 20.5 32.47
-        via2 1.15 17.19 1.85 30.0  metal3 24.0 31.27 28.0 32.47
+        metal4 9.0 20.0 22.5 26.0  via3 19.6 20.5 20.4 25.5  metal3 19.5 13.1 20.5 32.47
+        via2 1.15 19.1 1.85 26.9  metal3 24.0 31.27 28.0 32.47
     }
     apply $stack 19.5 31.37 20.5 32.47
     apply $stack 24.0 31.37 28.0 32.47

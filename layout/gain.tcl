@@ -6,9 +6,9 @@ proc yeltia_gain {x0 y0} {
     dict with helpers {}
 
     # Set the floor plan
-    lassign {170.0 99.0} width height
-    lassign {10.5 24.5 39.0 52.5 66.0 79.7 92.02} ya yb yp1 yp2 yp3 yd1 yd2
-    lassign {166.0 28.0} rz_x rz_y
+    lassign {170.0 112.0} width height
+    lassign {10.5 23.5 37.5 52.0 65.5 79.0 92.7 105.02} yz ya yb yp1 yp2 yp3 yd1 yd2
+    lassign {166.0 34.0} rz_x rz_y
     set nfet_pad 5.16
 
     # List the devices as name model L nf pitch pad_half_width left row via_source via_drain odd_bar even_bar
@@ -16,11 +16,13 @@ proc yeltia_gain {x0 y0} {
     # keeps metal1 only under the bar that a strip is strapped to, which lowers the coupling of the
     # gain node to the supply and to vbp.
     set devices {
+        mzc nfet_01v8      10   6  10.29  4.98    4.00 yz  100 100 capacitor_low   capacitor_low
+        mzd nfet_01v8      10   6  10.29  4.98   67.88 yz  100 100 capacitor_low   capacitor_low
         mza nfet_01v8      10   6  10.29  4.98    4.00 ya  100 100 capacitor       capacitor
         mzb nfet_01v8      10   6  10.29  4.98   67.88 ya  100 100 capacitor       capacitor
         m1a nfet_01v8_lvt  0.35 82  0.64  0.155   4.00 yb  100 100 input_source    shared
         m1b nfet_01v8_lvt  0.35 82  0.64  0.155  58.62 yb  100 100 input_source    shared
-        m2  nfet_01v8_lvt  0.25 40  0.54  0.145 113.74 yb  +20 -60 cascode_drain   cascode_source
+        m2  nfet_01v8_lvt  0.5  40  0.79  0.23  113.74 yb  +20 -60 cascode_drain   cascode_source
         m6  pfet_01v8_lvt  2    30  2.29  0.98   60.00 yp1 +45 -45 bleed_drain     bleed_source
         m3a pfet_01v8      1    60  1.29  0.48    4.00 yp2 +20 -60 load_low_drain  load_low_source
         m3b pfet_01v8      1    60  1.29  0.48   83.54 yp2 +20 -60 load_low_drain  load_low_source
@@ -53,12 +55,13 @@ proc yeltia_gain {x0 y0} {
     dict with positions {}
 
     # Place the shunt resistor and tie its ring to the capacitor ring
-    apply $place gain_rz res_high_po_1p41 [expr {$rz_x - 1.27}] [expr {$rz_y - 13.145}] {l 23 guard 1}
-    apply $rect li [expr {[dict get $geometry mzb right] - 0.085}] [expr {$rz_y - 13.23}] \
-        [expr {$rz_x - 1.0}] [expr {$rz_y - 12.8}]
+    apply $place gain_rz res_high_po_1p41 [expr {$rz_x - 1.27}] [expr {$rz_y - 7.145}] {l 11 guard 1}
+    apply $rect li [expr {[dict get $geometry mzb right] - 0.085}] [expr {$rz_y - 7.23}] \
+        [expr {$rz_x - 1.0}] [expr {$rz_y - 6.8}]
 
     # Draw the metal2 bars as name row bottom top, across the strips of the first to the last device
     foreach {name row low high first last} {
+        capacitor_low    yz  -3.0  3.0 mzc mzd
         capacitor        ya  -3.0  3.0 mza mzb
         input_source     yb  -4.7 -0.2 m1a m1b
         shared           yb   0.2  4.7 m1a m2
@@ -119,7 +122,7 @@ proc yeltia_gain {x0 y0} {
     # Draw the other gate bars as first last bottom_fingers top_fingers group track, with vias up to it
     # The cascode's pads alternate, so each bar leaves out the end finger whose pad is on the other side.
     foreach {first last bottom top group tx1 tx2} {
-        m2  m2  {0 38} {1 39} cascode   138 140
+        m2  m2  {0 38} {1 39} cascode   114 116
         m6  m6  {0 29} {0 29} bleed      80  82
         m3a m3b {0 59} {0 59} load_low   24  26
         m3c m3d {0 59} {0 59} load_high  24  26
@@ -139,27 +142,31 @@ proc yeltia_gain {x0 y0} {
     set gz_x [expr {[dict get $geometry mzb right] + 0.75}]
     set mz_gate_left [expr {[apply $finger mza 0] - 4.98}]
     apply $rect metal1 $mz_gate_left [expr {$ya + $nfet_pad}] [expr {$rz_x + 0.6}] [expr {$ya + $nfet_pad + 1.0}]
-    apply $rect metal1 $mz_gate_left [expr {$ya - $nfet_pad - 1.0}] [expr {$gz_x + 1.0}] [expr {$ya - $nfet_pad}]
-    apply $rect metal1 $gz_x [expr {$ya - $nfet_pad - 1.0}] [expr {$gz_x + 1.0}] [expr {$ya + $nfet_pad + 1.0}]
+    foreach y [list [expr {$yz - $nfet_pad - 1.0}] [expr {$yz + $nfet_pad}] [expr {$ya - $nfet_pad - 1.0}]] {
+        apply $rect metal1 $mz_gate_left $y [expr {$gz_x + 1.0}] [expr {$y + 1.0}]
+    }
+    apply $rect metal1 $gz_x [expr {$yz - $nfet_pad - 1.0}] [expr {$gz_x + 1.0}] [expr {$ya + $nfet_pad + 1.0}]
 
     # Cover the load rows with one n-well
     apply $rect nwell 3.7 [expr {$yp1 - 6.15}] 162.4 [expr {$yp3 + 6.15}]
 
     # Draw the vertical metal3 tracks as net left right from to, with the bars they drop onto
     # Tracks from the edge are returned whole, so that the rails can land anywhere along them.
+    # vcas rises left of the gn track, because the gain node runs to the right edge across the
+    # cascode row, at the height of the buffer's gn pin.
     foreach {net tx1 tx2 from to drops} {
         vdd    5.5  9.5  edge          load_high_source   {load_low_source load_high_source}
-        vss   13.5 17.5  edge          input_source       {capacitor input_source}
+        vss   13.5 17.5  edge          input_source       {capacitor_low capacitor input_source}
         vbp   24   26    edge          load_high_gate_top {}
-        vss   43.5 47.5  edge          input_source       {capacitor input_source}
+        vss   43.5 47.5  edge          input_source       {capacitor_low capacitor input_source}
         x     66   68.5  shared        bleed_drain        {shared bleed_drain}
         vdd   71.5 75.5  edge          load_high_source   {bleed_source load_low_source load_high_source}
         vbb   80   82    edge          bleed_gate_top     {}
         x     88   90.5  shared        bleed_drain        {shared bleed_drain}
-        vss   95.5 99.5  edge          input_source       {capacitor input_source}
+        vss   95.5 99.5  edge          input_source       {capacitor_low capacitor input_source}
         x    105  107.5  shared        bleed_drain        {shared bleed_drain}
         gn   120  123    cascode_drain load_high_drain    {cascode_drain load_low_drain load_high_drain}
-        vcas 138  140    edge          cascode_gate_top   {}
+        vcas 114  116    edge          cascode_gate_top   {}
     } {
         apply $track $tx1 $tx2 $from $to $drops $bars
         if {$from eq "edge"} {
@@ -187,8 +194,8 @@ proc yeltia_gain {x0 y0} {
     }
 
     # Run the gain node from the resistor to the right edge
-    set gn_low [expr {$rz_y + 12.5}]
-    set gn_high [expr {$rz_y + 14.5}]
+    set gn_low [expr {$rz_y + 6.5}]
+    set gn_high [expr {$rz_y + 8.5}]
     apply $rect metal3 120.0 $gn_low $width $gn_high
     apply $stack [expr {$rz_x - 0.655}] $gn_low [expr {$rz_x + 0.655}] $gn_high
 

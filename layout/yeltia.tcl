@@ -145,8 +145,8 @@ puts "yeltia: routed"
 
 # Land every block's supply bars on its rails
 # Currents are at ff_hot in mA; the decoupling capacitor carries none.
-set currents {vdd {bias 0.3 gain 3.6 feedback 0.0} vss {bias 0.3 gain 3.6 feedback 0.0 buffer 0.0}
-    vddo {buffer 4.8} vsso {buffer 4.8}}
+set currents {vdd {bias 0.3 gain 3.6 feedback 0.0} vss {bias 0.3 gain 3.6 feedback 0.0 buffer 0.1}
+    vddo {buffer 2.3} vsso {buffer 2.2}}
 rails::land vdd bias $bias_vdd_pad [dict get $currents vdd bias] [pin $bias vdd]
 rails::land vss bias $bias_vss_pad [dict get $currents vss bias] [pin $bias vss]
 foreach net {vdd vss} {
@@ -165,7 +165,7 @@ foreach net {vddo vsso vss} {
 }
 
 # Report the rails and stop on any over its limit
-set totals {vdd 4.0 vss 4.0 vddo 4.8 vsso 4.8}
+set totals {vdd 4.0 vss 4.1 vddo 2.3 vsso 2.2}
 set limits {vdd 0.3 vss 0.3 vddo 1.0 vsso 1.0}
 if {[catch {rails::report yeltia_rails.spice $totals $limits 1.0} message]} {
     puts "yeltia: $message"

@@ -16,6 +16,6 @@ cw_vbn vbn vss 20f
 cw_vcas vcas vss 20f
 cw_vbb vbb vdd 20f
 
-* estimated buffer p-well to deep n-well junction, 40 by 60 um
-cw_dnw out vddo 0.25p
+* estimated buffer p-well to deep n-well junction, 56 by 32 um
+cw_dnw out vddo 0.19p
 .ends

@@ -1,4 +1,4 @@
-"""The model bench's own parts: the gain node's fit, the probed netlist, the mismatch header."""
+"""The model bench's own parts: the gain node's and the output's fits, the probed netlist, the mismatch header."""
 
 import numpy as np
 import pytest
@@ -30,6 +30,21 @@ def test_fit_refuses_an_admittance_of_another_form():
     y = 1e-4 + s * 2e-12 - (FREQ / 1e8) ** 2 * 1e-2
     with pytest.raises(blocks.BlockError):
         blocks.fit_branches(FREQ, y, "gain node")
+
+
+def test_drive_fit_recovers_the_follower_and_the_sink_drive():
+    # on the grid's points, so the fit can be exact
+    gf, gd, td, tp = 23e-3, 4e-3, blocks.DRIVE_HIGHPASS[80], blocks.DRIVE_POLE[45]
+    s = 2j * np.pi * FREQ
+    y = gf + gd * s * td / ((1 + s * td) * (1 + s * tp))
+    fitted = blocks.fit_drive(FREQ, y)
+    assert fitted[:4] == pytest.approx((gf, gd, td, tp), rel=1e-6)
+    assert fitted[4] < 1e-8
+
+
+def test_drive_fit_refuses_a_follower_that_inverts():
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_drive(FREQ, np.full(FREQ.size, -23e-3, dtype=complex))
 
 
 NETLIST = """* cell

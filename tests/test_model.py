@@ -13,8 +13,8 @@ FREQ = np.logspace(5, 9, 41)
 def one_pole(**changes):
     """An amplifier with one pole at the gain node, an ideal follower and no coupling."""
     values = dict(gm=0.05, tx=0.0, ro=20e3, cg=2e-12, rz=1e3, cz=0.0, rv=1e3, cv=0.0,
-                  af=1.0, rof=1e-9, cof=0.0, cgo=0.0, cgi=0.0, gin=0.0, cin=26e-12,
-                  rf=15.6e3, cf=0.0, cfb=0.0, temp=300.0)
+                  af=1.0, rof=1e-9, cof=0.0, cgo=0.0, gd=0.0, td=0.0, tp=0.0, cgi=0.0, gin=0.0,
+                  cin=26e-12, rf=15.6e3, cf=0.0, cfb=0.0, temp=300.0)
     values.update(changes)
     return model.from_dict(values)
 
@@ -69,8 +69,8 @@ def test_snr_of_the_minimum_echo():
 
 def values_of(p):
     return {name: getattr(p, name) for name in ("gm", "tx", "ro", "cg", "rz", "cz", "rv", "cv", "af",
-                                                "rof", "cof", "cgo", "cgi", "gin", "cin", "rf", "cf",
-                                                "cfb", "temp")}
+                                                "rof", "cof", "cgo", "gd", "td", "tp", "cgi", "gin", "cin",
+                                                "rf", "cf", "cfb", "temp")}
 
 
 def test_a_missing_value_fails():

@@ -12,25 +12,28 @@ C {devices/iopin.sym} 0 -550 0 0 {name=p4 lab=in}
 C {devices/iopin.sym} 0 -520 0 0 {name=p5 lab=gain}
 
 T {input-side unit, 20 segments} 200 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 220 -560 0 0 {name=RI[19:0] W=5.73 L=5.32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 -560 0 0 {name=RI[19:0] W=5.73 L=5.58 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 220 -590 0 1 {name=l1 lab=in,ri[18:0]}
 C {devices/lab_pin.sym} 220 -530 0 1 {name=l2 lab=ri[18:0],mid}
 C {devices/lab_pin.sym} 200 -560 0 0 {name=l3 lab=vss}
-T {about 365 ohm and 30 um2 a segment, 0.4 percent
+T {about 389 ohm and 32 um2 a segment, 0.4 percent
 sigma each. 20 against 22 segments centres the step,
 which the node between the units lifts by 0.4 dB} 260 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -560 0 0 {name=CI model=cap_mim_m3_1 W=14.68 L=14.68 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -560 0 0 {name=CI model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -590 0 1 {name=l4 lab=mid}
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l5 lab=in}
-T {22/20 of CO, so both units keep one time
-constant; bottom plate on in} 660 -600 0 0 0.2 0.2 {}
+T {0.13 pF, a third of CO, puts this unit's zero near
+160 MHz. High gain then takes its damping from the
+gain node's shunt rather than from the MIM, whose
+corners moved the 15 MHz lift by 0.3 dB; bottom plate on in} 660 -600 0 0 0.2 0.2 {}
 
 T {output-side unit, 22 segments} 200 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 220 -320 0 0 {name=RO[21:0] W=5.73 L=5.32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 -320 0 0 {name=RO[21:0] W=5.73 L=5.58 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 220 -350 0 1 {name=l6 lab=mid,ro[20:0]}
 C {devices/lab_pin.sym} 220 -290 0 1 {name=l7 lab=ro[20:0],fb}
 C {devices/lab_pin.sym} 200 -320 0 0 {name=l8 lab=vss}
-T {length centres both ranges on their corner spreads} 260 -360 0 0 0.2 0.2 {}
+T {the length centres both ranges on their spreads
+over the crossed resistor and capacitor corners} 260 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -320 0 0 {name=CO model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -350 0 1 {name=l9 lab=mid}
 C {devices/lab_pin.sym} 620 -290 0 1 {name=l10 lab=fb}

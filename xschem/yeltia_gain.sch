@@ -35,14 +35,16 @@ so its gm stays an eighth of gm1 while vbb keeps
 0.48 V for its reference at ss_cold} 860 -520 0 0 0.2 0.2 {}
 
 T {cascode} 300 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -220 0 0 {name=M2 L=0.25 W=400 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -220 0 0 {name=M2 L=0.5 W=400 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=l9 lab=gn}
 C {devices/lab_pin.sym} 280 -220 0 0 {name=l10 lab=vcas}
 C {devices/lab_pin.sym} 320 -190 0 1 {name=l11 lab=x}
 C {devices/lab_pin.sym} 320 -220 0 1 {name=l12 lab=vss}
-T {Runs in weak inversion at the load current. Short, for
-the most gm per current; the input Miller factor is
-1 + gm1/gm2 and is printed by the ac bench} 360 -260 0 0 0.2 0.2 {}
+T {Runs in weak inversion at the load current. L=0.5 as
+its replica MB10, which gives 0.6 MHz more bandwidth at
+ff, 85 C and 1.62 V with high resistors and capacitors.
+The input Miller factor is 1 + gm1/gm2 and is printed
+by the ac bench} 360 -260 0 0 0.2 0.2 {}
 
 T {input device} 300 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 20 0 0 {name=M1 L=0.35 W=1600 nf=160 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -55,18 +57,22 @@ L=0.15 at ss_cold, which the gain node's headroom needs.
 The extra 1.6 pF of gate is 7 percent of the input} 360 -20 0 0 0.2 0.2 {}
 
 T {gain node shunt} 800 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -220 0 0 {name=RZ W=1.41 L=23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -220 0 0 {name=RZ W=1.41 L=11 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -250 0 1 {name=l17 lab=gn}
 C {devices/lab_pin.sym} 800 -190 0 1 {name=l18 lab=gz}
 C {devices/lab_pin.sym} 780 -220 0 0 {name=l19 lab=vss}
-T {5.5 kohm sets the gain node's impedance from 3 MHz up,
-so the loop is a single integrator through crossover} 840 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=MZ L=10 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2.8 kohm sets the gain node's impedance from 3 MHz up,
+so the loop is a single integrator through crossover.
+Half the earlier 5.5 kohm lowers the loop gain at 15 MHz,
+so the loop's lift there varies less between the
+resistor and capacitor corners} 840 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -60 0 0 {name=MZ L=10 W=240 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -90 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 780 -60 0 0 {name=l21 lab=gz}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 820 -60 0 1 {name=l23 lab=vss}
-T {10 pF, inverted at the gain node's level} 860 -100 0 0 0.2 0.2 {}
+T {20 pF, inverted at the gain node's level, keeps the
+shunt's corner near 3 MHz with the shorter RZ} 860 -100 0 0 0.2 0.2 {}
 
 T {supply decoupling} 1200 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -220 0 0 {name=MD L=4 W=500 nf=50 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -213,6 +213,8 @@ F_MID, F_LOW = model.F_MID, model.F_REF
 FIT_BAND = (1e5, 1e8)
 SK_ITERATIONS = 8
 FIT_WORST = 0.05
+DRIVE_HIGHPASS = np.logspace(-10, -7, 121)
+DRIVE_POLE = np.logspace(-10.5, -8, 61)
 # the feedback network's units: segments on the input side (shorted by the range switch) and on
 # the output side, all of one size
 SEGMENTS_IN, SEGMENTS_OUT = 20, 22
@@ -257,6 +259,34 @@ def fit_branches(freq, y, what):
     return g0, c0 / unit, [(1 / g, g * tau / unit) for g, tau in zip((g1, g2), taus)], worst
 
 
+def fit_drive(freq, y):
+    """Fit Y = Gf + Gd s td / (1 + s td) (1 + s tp) over FIT_BAND: the follower's flat
+    transconductance and the sink's drive behind its high-pass and its own pole. td and tp are
+    searched on a grid and Gf and Gd solved for each pair by least squares. Returns Gf, Gd, td, tp
+    and the worst relative error of the fit."""
+    keep = (freq >= FIT_BAND[0]) & (freq <= FIT_BAND[1])
+    s, y = 2j * np.pi * freq[keep], y[keep]
+    weight = 1 / np.abs(y)
+    best = None
+    for td in DRIVE_HIGHPASS:
+        # the high-pass is the slower of the two, or they could swap
+        for tp in DRIVE_POLE[DRIVE_POLE < td]:
+            shape = s * td / ((1 + s * td) * (1 + s * tp))
+            basis = np.stack([np.ones_like(s), shape], axis=1) * weight[:, None]
+            target = y * weight
+            x, *_ = np.linalg.lstsq(np.vstack([basis.real, basis.imag]), np.r_[target.real, target.imag],
+                                    rcond=None)
+            worst = float(np.max(np.abs(x[0] + x[1] * shape - y) / np.abs(y)))
+            if best is None or worst < best[4]:
+                best = (float(x[0]), float(x[1]), float(td), float(tp), worst)
+    gf, gd, td, tp, worst = best
+    if not (gf > 0 and gd >= 0):
+        raise BlockError(f"the output's drive fit has a negative element ({gf:g}, {gd:g})")
+    if worst > FIT_WORST:
+        raise BlockError(f"the output's drive is {worst:.1%} off its fit, more than {FIT_WORST:.0%}")
+    return gf, gd, td, tp, worst
+
+
 def parameters(t, temp_c):
     """The model's parameters of one range from its runs T, as a dict for model.from_dict."""
     w = 2 * np.pi * F_MID
@@ -281,8 +311,11 @@ def parameters(t, temp_c):
     # the gain node's own admittance: less the currents through cgi and the follower's cgo
     y_own = 1 / v["vgn"] - 2j * np.pi * f * (cgi + cgo * (1 - af_loaded))
     g0, cg, ((rz, cz), (rv, cv)), worst_gn = fit_branches(f, y_own, "gain node")
-    y_out_low = 1 / rof + s_low * (cgo + cof) + model.y_load(s_low)
-    af = ((at(f, af_loaded, F_LOW) * y_out_low - s_low * cgo) * rof).real
+    # what reaches out from the gain node: the follower's af / rof and the sink's drive
+    s = 2j * np.pi * f
+    forward = af_loaded * (1 / rof + s * (cgo + cof) + model.y_load(s)) - s * cgo
+    gf, gd, td, tp, worst_drive = fit_drive(f, forward)
+    af = gf * rof
     f, v = t["input"]
     f_net, v_net = t["network"]
     if not np.array_equal(f, f_net):
@@ -290,11 +323,11 @@ def parameters(t, temp_c):
     # the input's own admittance: less the network's transfer admittance and the current through cgi
     y_own = at(f, 1 / v["vin"] - v_net["iin"] - 2j * np.pi * f * cgi * (1 - v["vgn"] / v["vin"]), F_MID)
     values = {"gm": gm, "tx": tx, "ro": 1 / g0, "cg": cg, "rz": rz, "cz": cz, "rv": rv, "cv": cv,
-              "af": af, "rof": rof, "cof": cof, "cgo": cgo, "cgi": cgi,
+              "af": af, "rof": rof, "cof": cof, "cgo": cgo, "gd": gd, "td": td, "tp": tp, "cgi": cgi,
               "gin": y_own.real, "cin": y_own.imag / w,
               "rf": 1 / yf_low.real, "cf": yf_mid.imag / w, "cfb": (y22_mid - yf_mid).imag / w,
               "temp": temp_c + 273.15}
-    return values, worst_gn
+    return values, max(worst_gn, worst_drive)
 
 
 def transconductances(t, freq):
@@ -495,6 +528,7 @@ def bench(directory, header, netlist, temp_c, vdd, limits=LIMITS):
     p = params["hg"]
     out += [("gm_ms", p["gm"] * 1e3), ("ro_kohm", p["ro"] / 1e3), ("cin_pf", p["cin"] * 1e12),
             ("cg_pf", p["cg"] * 1e12), ("af", p["af"]), ("rof_ohm", p["rof"]),
+            ("gd_ms", p["gd"] * 1e3), ("td_ns", p["td"] * 1e9), ("tp_ns", p["tp"] * 1e9),
             ("rf_hg_kohm", p["rf"] / 1e3), ("rf_lg_kohm", params["lg"]["rf"] / 1e3),
             ("cf_hg_ff", p["cf"] * 1e15), ("cf_lg_ff", params["lg"]["cf"] * 1e15),
             ("rswitch_ohm", params["lg"]["rswitch"]), ("fit_worst_pct", worst * 100)]

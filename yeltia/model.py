@@ -6,19 +6,22 @@ voltage into current at the gain node `gn`, delayed a little by the cascode node
 admittance is its output conductance, its capacitance and two series RC branches: the RC that shapes
 the loop, and the load's gate line, whose filter turns the swing that the load's gate-drain
 capacitance puts on vbp back into load current. The follower copies the gain node to `out` through
-its output resistance, into the bench load and the feedback network's output side. Poles sit at the
-gain node and at the output; the feedback network Zf = Rf / (1 + s Rf Cf) brings its zero.
+its output resistance, into the bench load and the feedback network's output side, and the sink,
+whose drive is coupled from the gain node through a high-pass, adds its own transconductance there.
+Poles sit at the gain node and at the output; the feedback network Zf = Rf / (1 + s Rf Cf) brings
+its zero.
 
 Kirchhoff's current law at the three nodes, with currents I into in and Ig into gn:
 
     in:   (Yin + s Cgi + 1/Zf) v_in  - s Cgi v_gn                     - v_out / Zf           = I
     gn:   (Gm - s Cgi) v_in          + (Ygn + s Cgi + s Cgo) v_gn      - s Cgo v_out          = Ig
-    out:  - v_in / Zf                - (Af/Rof + s Cgo) v_gn    + (1/Rof + s Cgo + Yout + 1/Zf) v_out = 0
+    out:  - v_in / Zf                - (Af/Rof + s Cgo + Yd) v_gn + (1/Rof + s Cgo + Yout + 1/Zf) v_out = 0
 
     Gm   = gm / (1 + s tx)                   (tx: the cascode node)
     Ygn  = 1/Ro + s Cg + s Cz / (1 + s Rz Cz) + s Cv / (1 + s Rv Cv)
     Yin  = Gin + s Cin                       (CMUT, gate with the Miller term, network's input side)
     Yout = s Cof + s Cfb + Yload             (follower, network's output side, bench load)
+    Yd   = Gd s td / (1 + s td) (1 + s tp)   (the sink's drive, coupled from the gain node)
 
 Cgi carries the gain node's swing back to the input through the cascode's finite gain, and Cgo is
 the follower's gate-source capacitance. The transimpedance is v_out / I. The loop gain is the return
@@ -66,6 +69,9 @@ class Parameters:
     rof: float     # follower's output resistance
     cof: float     # follower's output capacitance
     cgo: float     # follower's gate to output capacitance
+    gd: float      # sink drive's transconductance from the gain node to the output, above its high-pass
+    td: float      # and the high-pass's time constant
+    tp: float      # and the time constant of the drive's own pole
     cgi: float     # gain node to input, through the cascode
     gin: float     # input conductance
     cin: float     # input capacitance: CMUT, gate with the cascode's Miller term, network's input side
@@ -96,7 +102,8 @@ class Parameters:
                 raise ModelError(f"parameter {f.name} is not a finite number: {value!r}")
             if f.name in ("gm", "ro", "rof", "rf", "temp", "rz", "rv") and value <= 0:
                 raise ModelError(f"parameter {f.name} must be positive: {value!r}")
-            if f.name in ("cg", "cz", "cv", "cof", "cgo", "cgi", "tx", "gin", "cin", "cf", "cfb", "rswitch") and value < 0:
+            if f.name in ("cg", "cz", "cv", "cof", "cgo", "gd", "td", "tp", "cgi", "tx", "gin", "cin", "cf", "cfb",
+                          "rswitch") and value < 0:
                 raise ModelError(f"parameter {f.name} is negative: {value!r}")
         return self
 
@@ -136,6 +143,10 @@ def y_output(p, s):
     return s * p.cof + s * p.cfb + y_load(s)
 
 
+def y_drive(p, s):
+    return p.gd * s * p.td / ((1 + s * p.td) * (1 + s * p.tp))
+
+
 # the three node equations
 
 def _nodes(p, s, gm):
@@ -150,7 +161,7 @@ def _nodes(p, s, gm):
     m[:, 1, 1] = y_gain_node(p, s) + s * p.cgi + s * p.cgo
     m[:, 1, 2] = -s * p.cgo
     m[:, 2, 0] = -yf
-    m[:, 2, 1] = -p.af / p.rof - s * p.cgo
+    m[:, 2, 1] = -p.af / p.rof - s * p.cgo - y_drive(p, s)
     m[:, 2, 2] = 1 / p.rof + s * p.cgo + y_output(p, s) + yf
     return m
 
