@@ -35,7 +35,8 @@ SWEEP_CORNERS = ("tt", "ss_cold", "ff_hot")
 SWEEP_SCALES = (0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 2.0)
 FULL_SCALE_UAPP = {"hg": 25.0, "lg": 50.0}
 ECHO_MIN_APP = model.ECHO_MIN_APP
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+# a measure of a least or greatest value also prints where it fell, as at= time
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s+at=\s*\S+)?\s*$")
 
 
 class DatasheetError(RuntimeError):
@@ -123,6 +124,10 @@ ROWS = [
     ("Feedback resistors' noise", "high gain", "noise", "rfb_hg_narms", "nArms", "extracted", 2),
     ("THD at full scale, 15 MHz", "25 uApp, high gain", "thd", "thd_hg_db", "dB", "extracted", 1),
     ("THD at full scale, 15 MHz", "50 uApp, low gain", "thd", "thd_lg_db", "dB", "extracted", 1),
+    ("Least follower current over a full-scale cycle", "25 uApp, high gain", "thd", "ifollow_min_hg_ma", "mA",
+     "extracted", 2),
+    ("Least sink current over a full-scale cycle", "25 uApp, high gain", "thd", "isink_min_hg_ma", "mA",
+     "extracted", 2),
     ("Output swing in the echo burst", "25 uApp, high gain", "function", "vout_hg_mvpp", "mVpp", "extracted", 0),
     ("Output swing in the echo burst", "50 uApp, low gain", "function", "vout_lg_mvpp", "mVpp", "extracted", 0),
     ("Output DC level", "either range", "op", "vout_hg_v", "V", "extracted", 3),

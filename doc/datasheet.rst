@@ -28,18 +28,21 @@ Block diagram
    CMUT 20.7 pF   in  |                  gn                               |        4.7 nF
    + echo current ----+--> yeltia_gain --------> yeltia_buffer ---> out --+-------||---- 200 ohm || 15 pF
                           input device, cascode,  follower in its
-                          bleed, PMOS load,       own p-well, sink;
-                          RC shunt on gn          on vddo and vsso
-                          (vdd, vss)
-                               ^ vbp vbb vcas (RC filtered)  ^ vbn (RC filtered to vsso)
+                          bleed, PMOS load,       own p-well, class-AB
+                          RC shunt on gn          sink driven from gn;
+                          (vdd, vss)              on vddo and vsso
+                               ^ vbp vbb vcas (RC filtered)  ^ vbn (the sink drive's reference)
                                +-------------- yeltia_bias --+
                                beta multiplier in weak inversion, with start-up
 
 The input device converts the CMUT's voltage into current at the gain node ``gn``. A bleed current
 source feeds three quarters of the input device's current into the cascode node, so the PMOS load
 carries only a quarter and keeps its saturation at the top of the swing at 1.62 V. A series
-resistor and capacitor on ``gn`` keep the loop a single integrator through crossover. The follower
-copies ``gn`` to ``out``. The feedback network of two poly units, each with one MIM capacitor
+resistor and capacitor on ``gn`` keep the loop a single integrator through crossover, and in high
+gain they set most of its damping. The follower copies ``gn`` to ``out``, and its sink is driven
+from ``gn`` through a high-pass and a PMOS pair, so that it pulls harder on the negative half-wave
+and eases off on the positive one. The output stage therefore idles at 1.29 mA on the schematic at tt,
+about the load's peak current at ss_cold. The feedback network of two poly units, each with one MIM capacitor
 across it, closes the loop from ``fb`` to ``in``. The bias generator is a beta multiplier in weak
 inversion, so the input device's transconductance follows 1/R as the feedback resistors do.
 
@@ -200,7 +203,7 @@ Curves
 
 .. figure:: layout.png
 
-   The drawn cell, 308 by 238 um, in the PDK's layer colours with the four blocks outlined.
+   The drawn cell, 308 by 252 um, in the PDK's layer colours with the four blocks outlined.
    Generated from the GDS by ``layout/picture.py`` (``make picture``).
 
 The model
@@ -215,14 +218,17 @@ its output resistance; the feedback network is Rf with Cf across it, whose zero 
 couplings close the picture: the gain node reaches the input through the cascode's finite gain,
 and the follower's gate-source capacitance joins ``gn`` to ``out``. The noise sources are the
 gain stage's devices and the bias lines ``vbp``, ``vbb`` and ``vcas`` as currents at ``gn``, and
-the feedback network's thermal noise, with the range switch's share, across Zf.
+the feedback network's thermal noise, with the range switch's share, across Zf. The sink's drive
+adds a transconductance from ``gn`` to ``out`` behind its coupling high-pass and one pole of its
+own.
 
 The ``model`` bench (``python3 -m yeltia.blocks``, a command bench of ``signoff/yeltia.toml``)
 makes every parameter at the corner from the extracted cell. It opens the loop at ``fb`` with a
 large inductor for the operating point, drives and grounds the labelled nets through large
 capacitors, and reads: the input device's transconductance and its phase into the shorted gain
-node; the gain node's admittance, fitted to its five elements; the follower's gain, output
-resistance and gate-source capacitance; the input's admittance; the network's transfer admittance
+node; the gain node's admittance, fitted to its five elements; the follower's output resistance and
+gate-source capacitance; the follower's gain and the sink drive's transconductance, fitted together
+from 0.1 to 100 MHz; the input's admittance; the network's transfer admittance
 and its capacitance at ``fb``; the noise at ``gn`` and on the bias lines by ``.noise``. No device is
 named, because the extracted cell is flat. The model is then compared with the closed loop of the
 same netlist at 15 MHz, which the specification holds within 0.5 dB. At 1.62 V the bench also runs
@@ -243,7 +249,7 @@ Where the model departs from the transistors:
 - The input device, the load and the bleed share the gain stage's measured noise in proportion to
   their transconductances, as channel thermal noise with one excess factor does; flicker noise, a
   few percent of the band's total, is shared the same way.
-- The follower's own noise and that of its sink's line ``vbn`` are not in the model.
+- The noise of the follower, of its sink and of the sink's drive is not in the model.
 - The input admittance is read at 15 MHz and held constant over frequency.
 
 Layout
@@ -253,12 +259,13 @@ The whole amplifier is one cell drawn by ``layout/yeltia.tcl`` with the kit's de
 Magic: the bias generator at the bottom, the gain stage and the buffer above it, the feedback
 network at the top. The input device is two arrays of 80 fingers with end dummies; the bias mirrors
 are common-centroid; the two feedback units are interdigitated segment by segment with end dummies;
-the follower sits in its own p-well over deep n-well, tied to ``vddo``. The supplies are straps on
-metal5 across the cell with metal4 branches and via arrays down to each block. The layout script
-computes each supply net's resistance from its pin to each block from the drawn squares and via
-cuts: at most 0.199 ohm on ``vdd``, 0.193 on ``vss``, 0.353 on ``vddo`` and 0.476 on ``vsso``.
-``signoff/yeltia_layout.toml`` runs DRC in Magic and KLayout and the LVS match, and holds the
-cell's area (73,435 um2) within the 300 by 300 um planned for it.
+the follower sits in its own p-well over deep n-well, tied to ``vddo``, and the sink's PMOS pair in
+an n-well of its own. The supplies are straps on metal5 across the cell with metal4 branches and
+via arrays down to each block. The layout script computes each supply net's resistance from its pin
+to each block from the drawn squares and via cuts: at most 0.236 ohm on ``vdd``, 0.181 on ``vss``,
+0.357 on ``vddo`` and 0.500 on ``vsso``. ``signoff/yeltia_layout.toml`` runs DRC in Magic and
+KLayout and the LVS match, and holds the cell's area (77,519 um2 in the run at f740560) within the
+300 by 300 um planned for it.
 
 Logic
 =====
@@ -276,8 +283,6 @@ What was not run
 - No gate resistance in ``.noise``.
 - THD, the echo burst, supply ripple and overload recovery are not run at the crossed corners of
   ``signoff/yeltia_cross.toml``, and not under mismatch.
-- The transimpedance window at the crossings of opposite resistor and capacitor corners is missed
-  (``signoff/pending``); the README gives its figures.
 - No noise of the range switch's gate line, and no supply ripple through ``gain``.
-- Supply rejection on ``vdd`` in both ranges and on ``vddo`` in high gain, and the neighbour's
-  pickup in high gain, miss their rows (``signoff/pending``); the README gives the figures.
+- Supply rejection on ``vdd`` in both ranges and the neighbour's pickup in high gain miss their
+  rows (``signoff/pending``); the README gives the figures.

@@ -90,8 +90,8 @@ Generated devices drawn twice
 
 Running the layout script a second time in a folder that still held the first run's ``.mag`` files loaded the old cell back, and every generated device was drawn twice. DRC then found MIM-to-via spacing errors and LVS failed. ``make layout`` deletes the folder's ``.mag`` and GDS files before it draws.
 
-Transimpedance window at opposite resistor and capacitor corners (open)
------------------------------------------------------------------------
+Transimpedance window at opposite resistor and capacitor corners
+----------------------------------------------------------------
 
 The specification's corners move the poly resistors and the MIM capacitors together. The PDK also has corners that move them apart, and at slow transistors, high resistors, low capacitors and 85 C the extracted cell reads 85.68 dBohm in high gain and 79.66 dBohm in low gain, above 85.5 and 79.5. At fast transistors, low resistors, high capacitors and 0 C it reads 82.61 and 76.67 dBohm. The resistors alone span 2.8 dB over their corners and 0 to 85 C, and the capacitors move the 15 MHz roll-off and the loop's lift near 15 MHz by a further 0.1 to 0.2 dB at each end, so the 14 crossings span 3.08 dB in high gain against the 3.0 dB window. No centring fits it.
 
@@ -123,7 +123,30 @@ The attempts below changed only the element values in the extracted netlist and 
      - 82.14 to 85.04 dBohm (2.90 dB)
      - 23.3 MHz at that crossing, 67 deg
 
-Smaller capacitors let the loop's lift grow and vary more, and larger ones or a smaller shunt narrow the spread only by giving up the bandwidth at that crossing, so no value leaves more than about 0.03 dB of margin on both rows. The rows ``zt15_hg`` and ``zt15_lg`` of ``signoff/yeltia_cross.toml`` stay in ``signoff/pending`` with these figures. A fix needs damping that does not come from the feedback capacitors, or a loop gain that falls as the resistors rise.
+Smaller capacitors let the loop's lift grow and vary more, and larger ones or a smaller shunt narrow the spread only by giving up the bandwidth at that crossing, so no value left more than about 0.03 dB of margin on both rows.
+
+The 15 MHz transimpedance was then split, on the extracted cell, into its low-frequency resistance, the capacitors' roll-off and the loop's lift, 20 log of T over 1 + T. Of the high-gain spread of 3.07 dB, 2.76 dB was the resistance, -0.05 dB the roll-off and 0.36 dB the lift. The lift followed the MIM corner through the feedback zero's lead, by 0.17 to 0.29 dB at ss and 85 C, and the resistor corner moved it by 0.01 to 0.11 dB only. Three further attempts changed the gain stage and the feedback network, with ``signoff sim`` of the ``ac`` and ``loop`` benches at the five corners and the 14 crossings on the extracted netlist with the element values edited, and on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - Transimpedance over the 19 cases, high and low gain
+     - Bandwidth and phase margin
+   * - A1. Shunt capacitor of 30 pF in place of 10 pF, shunt resistor kept at 5.5 kohm
+     - 82.43 to 85.53 dBohm (3.09 dB), 76.58 to 79.57 dBohm
+     - 27.4 MHz, 61 deg
+   * - A2. Shunt resistor halved to 2.8 kohm with 20 pF, input-side MIM 8 by 8 um
+     - 82.59 to 85.33 dBohm (2.74 dB), 76.48 to 79.27 dBohm (2.79 dB)
+     - 25.8 MHz, 64 deg
+   * - A3. As A2, cascode at L 0.5 um, segments of 5.2 and 5.395 um
+     - 82.64 to 85.36 dBohm (2.72 dB), 76.61 to 79.38 dBohm (2.78 dB)
+     - 26.5 MHz, 63 deg
+
+A larger shunt capacitor took about 0.17 dB of lift off every case and left the spread as it was, because the part of the lift that varies comes from the feedback zero's lead. Halving the shunt resistor lowers the high-gain loop gain at 15 MHz to 1.5 to 2.1, and the lift then falls a little with high resistors instead of rising. The smaller input-side MIM takes most of the capacitor corner out of the high-gain roll-off. A2 missed the low-gain window by 0.02 dB only because the segments had not been centred again, and A3 fitted both windows by about 0.1 dB. Low gain takes its damping from the output-side MIM alone, so a larger one takes its bandwidth under 26 MHz.
+
+The class-AB output stage, drawn together with A3, moved both edges down by 0.1 to 0.3 dB on the extracted cell, and segments of unequal length broke the model bench's reading of the range switch, which takes the output-side unit as 22 of 42 equal segments. Both units' segments are therefore 5.58 um long. In ``signoff run signoff/yeltia_cross.toml`` at f740560 the 14 crossings and the five corners read 82.69 to 85.24 dBohm in high gain and 76.65 to 79.35 dBohm in low gain, 0.19 and 0.15 dB inside the windows, and both rows are met.
 
 Model a decibel high
 --------------------
@@ -215,4 +238,6 @@ The class-A follower's sink carried 3.64 of the channel's 6.46 mA at tt, because
      - low-gain phase margin 52.6 deg
      - THD -34.5 dB, but zt15_hg 82.65 dBohm at ff_cold
 
-The single PMOS of attempt 1 is a square-law device, so its drain current carried a second harmonic 18 dB below the sink's 0.79 mA swing, and that current flowed through the follower. Its drive also followed ``out`` in phase and left the 15 pF load's current in the follower. A pair's drain currents carry no even harmonics, and a high-pass of the coupling capacitor into a resistor to ``vss`` leads the drive by 23 to 28 degrees at 15 MHz, about as much as the load's current leads its voltage. In 2a the pair's swing was larger than the offset current, so the sink's diode cut off. In 2b the quiescent current followed the bias down to 0.71 mA at ss_cold, and in 2c a 59 uA tail at ss_cold compressed the drive. 2d met THD at every corner, but the lighter follower and the sink's gain from the gain node added about 15 degrees of lag at the loop's crossover, which lifted the transimpedance at ss_hot and cut the low-gain phase margin. The 1500 um follower of attempt 3 took back the phase margin and lowered the transimpedance too far at ff_cold. A 2000 um follower is kept. It is the stage now drawn, and its figures on the extracted layout are in the README.
+The single PMOS of attempt 1 is a square-law device, so its drain current carried a second harmonic 18 dB below the sink's 0.79 mA swing, and that current flowed through the follower. Its drive also followed ``out`` in phase and left the 15 pF load's current in the follower. A pair's drain currents carry no even harmonics, and a high-pass of the coupling capacitor into a resistor to ``vss`` leads the drive by 23 to 28 degrees at 15 MHz, about as much as the load's current leads its voltage. In 2a the pair's swing was larger than the offset current, so the sink's diode cut off. In 2b the quiescent current followed the bias down to 0.71 mA at ss_cold, and in 2c a 59 uA tail at ss_cold compressed the drive. 2d met THD at every corner, but the lighter follower and the sink's gain from the gain node added about 15 degrees of lag at the loop's crossover, which lifted the transimpedance at ss_hot and cut the low-gain phase margin. The 1500 um follower of attempt 3 took back the phase margin and lowered the transimpedance too far at ff_cold, so a 2000 um follower was kept, with 7.81 mW and THD of -34.9 dB at ss_cold on the schematic.
+
+That stage, joined with the lower loop gain of the transimpedance fix at the crossings, read -32.1 dB at ss_cold on the schematic, and its sink cut off near the positive peak there. A larger divider capacitor helped a little (-33.2 and -33.5 dB with 18 and 20 um), and a shorter resistor to ``vss`` helped most. 10 kohm puts the high-pass corner near 20 MHz, so the drive leads by about 50 degrees at 15 MHz and is 0.6 of its full value. With the 15 um divider that reads -37.0 dB at ss_cold on the schematic and -34.8 dB in the worst of 10 mismatch samples. This is the stage now drawn. In ``signoff run signoff/yeltia.toml`` at f740560 on the extracted layout it takes 7.80 and 7.83 mW at tt, and THD reads -38.6 dB at ss_cold and -35.4 dB in the worst mismatch sample.
