@@ -5,8 +5,10 @@ yeltia distortion
 .param scale=1
 .param iamp={scale*(25e-6 - 12.5e-6*highgain)}
 .csparam supply = {vdd}
-* the sink drive's tail and offset currents, which also return on vsso, as a share
-* of the vsso pin's quiescent current (41 of 301 parts in yeltia_buffer)
+* the sink drive's tail and offset currents, which also return on vsso, as a share of
+* the vsso pin's quiescent current. In yeltia_buffer the tail M10 and the offset M14
+* are 28 and 13 units of 4 um, and the sink M5 carries 20 times the offset, 260 units,
+* so 41 of 301. The share holds over the cycle because tail and offset are constant.
 .param drive_share={41/301}
 .csparam drive_share = {drive_share}
 

@@ -15,8 +15,10 @@ proc yeltia_feedback {x0 y0} {
     set right [expr {$left + ($slots - 1) * $pitch + 5.73}]
     set outer [expr {$length / 2.0 + 2.08}]
     set inner [expr {$length / 2.0 - 0.025}]
-    set middle [expr {39.65 + $outer}]
-    set bottom [expr {$middle - $outer}]
+
+    # Keep the segments' bottom heads and their tracks in place for any segment length
+    set bottom 39.65
+    set middle [expr {$bottom + $outer}]
     set top [expr {$middle + $outer}]
 
     # Order the array
